@@ -22,13 +22,17 @@ set lines [list "* saulock calibration at $fin Hz" \
 foreach file {cells/saulock_bias.spice cells/saulock_core.spice cells/saulock.spice benches/saulock_inductor.spice benches/saulock_testbench.spice} {
     lappend lines ".include \"$root/$file\""
 }
+# The run stops where cal_done crosses half the supply. The last bit is
+# kept one logic clock before cal_done rises, so the code is final there.
+# A run in which cal_done never rises ends at 1.6 us and fails below.
+set half [expr {$vdd / 2}]
 lappend lines [corerun::cosim_logic $folder] \
     "ven en_drive 0 pwl(0 0 20n 0 20.1n {vdd})" \
-    ".tran 10p 1.25u" \
+    ".tran 10p 1.6u" \
     ".option method=gear" \
     ".save v(xdut.osc_clk) v(xdut.win) v(cal_done) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)" \
-    ".meas tran cal_done_time when v(cal_done)={vdd/2} rise=1" \
-    ".control" "run" \
+    ".control" "stop when v(cal_done) > $half" "run" \
+    "meas tran cal_done_time when v(cal_done)=$half rise=1" \
     "wrdata calibration.txt v(xdut.osc_clk) v(xdut.win) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)" \
     "quit" \
     ".endc" ".end"
