@@ -215,14 +215,6 @@ level, is slower still: 35 to 50 minutes for 720 ns. The clean-clone CI
 run of commit 82d4489 took 73 minutes on 8 cores (444 CPU minutes),
 against the plan's 30 minutes, and the sleep runs finished last.
 
-5.4 Operating point of the stability testbench
-----------------------------------------------
-
-The sign-off run noted that the stability testbench's operating point
-converged only through ngspice's transient fallback, so a node may be
-unsettled. The opened and closed slicers and the reference show the
-expected bias, but the cause has not been traced.
-
 5.3 Oscillator-core runs
 ------------------------
 
@@ -231,3 +223,101 @@ the disabled carrier slicer and the oscillator prescaler. One such run
 costs about 10 s of CPU for each 100 ns at a 10 ps step ceiling, five
 times the oscillator and bank alone, so free-running runs last 300 ns and
 lock runs 400 ns, and the lock search stops after three halvings (0.75%).
+
+5.4 Operating point of the stability testbench
+----------------------------------------------
+
+The sign-off run noted that the stability testbench's operating point
+converged only through ngspice's transient fallback, so a node may be
+unsettled. The opened and closed slicers and the reference show the
+expected bias, but the cause has not been traced.
+
+5.5 Sleep current lost in the carrier's reactive current
+--------------------------------------------------------
+
+The sleep figure moved with the step ceiling (0.074 to 0.058 uA at tt)
+because it was not a leakage figure. Asleep, the carrier still reaches
+the disabled slicer's gate and the injection gates, and its reactive
+current through vdd is 38 uA peak to peak against a few nA of leakage.
+The 100 ns window held 91.5 carrier periods, so the half period left over
+alone gave tens of nA. Even over whole periods, an average of the sampled
+current keeps a residual of that size at the steps that the simulator
+takes asleep.
+
+A sleep-only run at tt and 70 C, with en low throughout and the carrier
+on, shows this against its operating point, which draws 5.16 nA. At the
+default steps the average over whole periods read 6.5, -11.4 and -36 nA
+in three windows. At a 10 ps ceiling it read 4.7 to 7.4 nA, at ten times
+the cost. The testbench now integrates the charge drawn from vdd on an
+ideal 1 pF capacitor through a current-controlled source, so that the
+simulator's own integration cancels the reactive part, and reads it at
+timepoints a whole number of carrier periods apart. In the same
+sleep-only run this read 4.95 and 2.92 nA at the default steps, 6.20 and
+1.05 nA at a reltol of 3e-3, and 5.72 and 5.84 nA at the 10 ps ceiling,
+so the figure is good to about 4 nA. These runs were plain ngspice runs
+of a copy of the testbench with en held low.
+The testbench prints sleep_early_ua for the window before the last one,
+to show that the current has settled.
+
+The same run of the old testbench at ff read 0.106 uA over its 100 ns
+window, and 0.059 and 0.045 uA over the two windows of whole periods.
+
+5.6 Cost of the sleep testbench
+-------------------------------
+
+With the logic as 160 kit cells, the awake phase costs about 3.9 s of
+CPU for each ns, thirteen times the whole-circuit deck with the logic
+co-simulated, and asleep the 20 ps ceiling set the step. The old
+testbench took 32 minutes at ff (signoff sim, one thread). A 1 ns
+ceiling cut that to 27 minutes, and the same testbench at a reltol of
+3e-3 to 16 minutes, with whole-period averages of 0.031 and 0.022 uA at
+the default reltol and 0.035 and 0.036 uA at 3e-3. The awake phase only
+has to take every block through its running state, so the testbench now
+runs at a reltol of 3e-3 with the 1 ns ceiling, and keeps the plan's
+300 ns awake and 400 ns asleep. It took 12.5, 10.1 and 16.0 minutes at
+tt, ss and ff (signoff sim, one thread, three corners side by side).
+
+The following table gives the charge-based figures of those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sleep_early_ua
+     - sleep_ua
+   * - tt, 70 C
+     - 0.0226
+     - 0.0169
+   * - ss, 70 C
+     - 0.0205
+     - 0.0132
+   * - ff, 70 C
+     - 0.0497
+     - 0.0456
+
+The current still falls between the two windows, by more than the 4 nA
+that the method can resolve, as the nodes left charged by the running
+state leak away. Entered without a running phase, the circuit draws
+5.16 nA at its sleep operating point at tt. The last window is taken as
+the figure, and it is two orders of magnitude inside the specification's
+2 uA.
+
+5.7 Calibration run stopped at cal_done
+---------------------------------------
+
+The calibration command ran the whole circuit for 1.25 us, though
+cal_done rises at about 1 us. Its run now stops where cal_done crosses
+half the supply, because the last bit is kept one logic clock earlier.
+At tt, 902 MHz, the command took 8.9 minutes instead of 10.2 and gave the
+same code, window counts and errors (final code 14, +0.8292%), and at
+928 MHz code 11 and +0.6168%, as before.
+
+5.8 Looser tolerance in the whole-circuit runs
+----------------------------------------------
+
+The wake-up deck at tt and 915 MHz took 11.6 minutes of CPU at the
+default reltol and 9.3 minutes at 3e-3, both run side by side. The
+looser run moved the wake-up time from 1001 to 993 ns, the energy from
+2.526 to 2.499 nJ and the locked error with a 100 mV carrier from
+7.6e-7 to 4.5e-5%. A 20% saving does not pay for figures that move with
+a setting, so the whole-circuit runs keep the default.

@@ -81,8 +81,11 @@ the schematic.
      - serious
      - Carrier slicer enabled by en AND rf_en in a kit cell, rf_en resets
        to 1, every gated block clamps its nodes when off.
-     - ``sleep`` enters sleep from a running state at 70 C at every
-       corner.
+     - ``sleep`` enters sleep from a running state (en high for 300 ns,
+       then low for 400 ns) at 70 C at every corner, and reads the charge
+       drawn from vdd over whole carrier periods (design notes 5.5). The
+       second wake-up after en has been low for 200 ns is part of the
+       crossing runs, still pending.
    * - 7
      - The flow defined the two logic clocks as related, so every crossing
        showed negative setup slack.
@@ -95,8 +98,9 @@ the schematic.
      - serious
      - Faults aim at block testbenches, and the run counts follow the
        first timed whole-circuit run.
-     - The first whole-circuit run was timed (design notes). A timed
-       ``signoff run`` on a clean clone is made by CI.
+     - The first whole-circuit run was timed (design notes). CI makes a
+       timed ``signoff run`` on a clean clone and prints each
+       testbench's minutes (``scripts/bench_minutes.tcl``).
    * - 9
      - The energy budget was wrong and the 2 nJ stretch goal is out of
        reach with this tank swing.
