@@ -14,12 +14,10 @@
 .include saulock_testbench.spice
 ven en_drive 0 pwl(0 0 20n 0 20.1n {vdd} 320n {vdd} 320.1n 0)
 
-* The awake phase only has to take every block through its running
-* state, so the run is made at a reltol of 3e-3. Asleep only the carrier
-* moves, and the 1 ns ceiling binds nowhere. The run ends 1 ns after the
-* last window, because a measure at the very last timepoint finds nothing.
+* Asleep only the carrier moves, and the 1 ns ceiling binds nowhere. The
+* run ends 1 ns after the last window, because a measure at the very last
+* timepoint finds nothing.
 .tran 20p 721n 0 1n
-.option reltol=3e-3
 .save i(vdd) v(en) v(xdut.logic_clk) v(clk_out) v(charge)
 
 * running before sleep, so that every block is entered from its active state
