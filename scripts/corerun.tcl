@@ -70,10 +70,15 @@ proc corerun::value {values name where} {
 # Bias, core, the disabled carrier slicer on rf_in and the oscillator
 # prescaler as the core's load, with the code and inj_en driven through
 # kit buffers. The carrier is a sine of peak vin behind 300 ohm.
-proc corerun::deck {code injection fin vin stop} {
+# A carrier other than the plain sine is given as its SPICE lines, which
+# drive the node carrier.
+proc corerun::deck {code injection fin vin stop {carrier ""}} {
     variable root
     set header [setting SIGNOFF_HEADER ""]
     set netlist [setting SIGNOFF_NETLIST ""]
+    if {$carrier eq ""} {
+        set carrier [list "vsrc carrier 0 sin(0 $vin $fin)"]
+    }
     set lines [list "* saulock core run, code $code, injection $injection, $fin Hz" \
         ".include \"$header\"" ".include \"$netlist\"" \
         ".include \"$root/cells/saulock_bias.spice\"" \
@@ -88,7 +93,7 @@ proc corerun::deck {code injection fin vin stop} {
         "xrf_slicer vdd 0 0 rf_in rf_clk saulock_slicer" \
         "xdivider vdd 0 en osc_clk 0 vdd q1 q2 saulock_prescaler" \
         "cload clk_out 0 50f" \
-        "vsrc carrier 0 sin(0 $vin $fin)" \
+        {*}$carrier \
         "rsrc carrier rf_in 300" \
         "cwire rf_in 0 10f"]
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -127,6 +132,57 @@ proc corerun::frequency {code injection fin vin} {
     set oscillator [expr {$cycles / ([value $values osc_last $where] - [value $values osc_first $where])}]
     set carrier [expr {$cycles / ([value $values carrier_last $where] - [value $values carrier_first $where])}]
     return [list $oscillator $carrier]
+}
+
+# Lock at each offset of a carrier stepped outward from the centre in one
+# run, injection on from the start. offsets are in % of centre, signed by
+# sign, and a 1 is returned for each offset where the oscillator's mean
+# frequency is within tolerance of the carrier's. The first step starts
+# from a free-running tank, so it is held as long as a lone lock run.
+# Later steps move the phase of a locked tank only a little, and settle in
+# a few tens of ns.
+proc corerun::holding {code centre sign offsets vin tolerance} {
+    variable count
+    set edges {}
+    set start 0.0
+    set phase 0.0
+    set points [list 0 0]
+    set measures {}
+    set index 0
+    foreach offset $offsets {
+        if {$index == 0} {
+            lassign {400e-9 250e-9 120} length settle cycles
+        } else {
+            lassign {110e-9 30e-9 60} length settle cycles
+        }
+        set fin [expr {$centre * (1 + $sign * $offset / 100.0)}]
+        set end [expr {$start + $length}]
+        set phase [expr {$phase + 2 * acos(-1) * $fin * $length}]
+        lappend points [format %.6e $end] [format %.9g $phase]
+        set from [format %.6e [expr {$start + $settle}]]
+        lappend measures \
+            ".meas tran first$index when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
+            ".meas tran last$index when v(osc_clk)=\{vdd/2\} rise=[expr {$cycles + 1}] td=$from"
+        lappend edges [list $offset $fin $cycles]
+        set start $end
+        incr index
+    }
+    set stop [expr {$start + 5e-9}]
+    lappend points [format %.6e $stop] [format %.9g [expr {$phase + 2 * acos(-1) * $fin * 5e-9}]]
+    set carrier [list "vphase phase 0 pwl($points)" "bcarrier carrier 0 v=$vin*sin(v(phase))"]
+    set text [deck $code 1 $centre $vin [format %.6e $stop] $carrier]
+    append text \n [join $measures \n] \n .end
+    set values [simulate run[incr count] $text]
+    set where "core run $count (code $code, carrier stepped from $centre Hz)"
+    set locked {}
+    set index 0
+    foreach edge $edges {
+        lassign $edge offset fin cycles
+        set span [expr {[value $values last$index $where] - [value $values first$index $where]}]
+        lappend locked [expr {abs($cycles / $span - $fin) / $fin < $tolerance}]
+        incr index
+    }
+    return $locked
 }
 
 # The co-simulated logic for a deck in folder. ngspice lowers the case

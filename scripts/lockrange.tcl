@@ -7,10 +7,25 @@ source [file join [file dirname [info script]] corerun.tcl]
 set vin [corerun::setting SIGNOFF_VIN 0.15]
 set tolerance 1e-4
 
-proc locked {code fin} {
+# The carrier steps outward from 3% in steps of 0.75%, and the figure is
+# the last step held before the first one lost. Only when 3% is lost does
+# a second run step up from 0.75%.
+set steps {3.0 3.75 4.5 5.25}
+set below {0.75 1.5 2.25}
+
+proc held {code centre sign offsets} {
     global vin tolerance
-    lassign [corerun::frequency $code 1 $fin $vin] oscillator carrier
-    return [expr {abs($oscillator - $carrier) / $carrier < $tolerance}]
+    set locked [corerun::holding $code $centre $sign $offsets $vin $tolerance]
+    set inside {}
+    set lost ""
+    foreach offset $offsets flag $locked {
+        if {!$flag} {
+            set lost $offset
+            break
+        }
+        lappend inside $offset
+    }
+    return [list $inside $lost]
 }
 
 # code table from the ends of the bank, 1/f^2 linear in code
@@ -27,20 +42,23 @@ foreach target {902e6 915e6 928e6} {
     lassign [corerun::frequency $code 0 $target $vin] centre
     puts [format "centre_%d_mhz = %.6g" [expr {round($target / 1e6)}] [expr {$centre / 1e6}]]
 
-    # bisection from 3%, down and up
     foreach {side sign} {low -1 high 1} {
-        set inside 0.0
-        set outside 6.0
-        set trial 3.0
-        for {set step 0} {$step < 3} {incr step} {
-            if {[locked $code [expr {$centre * (1 + $sign * $trial / 100.0)}]]} {
-                set inside $trial
-            } else {
-                set outside $trial
+        lassign [held $code $centre $sign $steps] inside lost
+        if {[llength $inside] == 0} {
+            set first $lost
+            lassign [held $code $centre $sign $below] inside lost
+            if {$lost eq ""} {
+                set lost $first
             }
-            set trial [expr {($inside + $outside) / 2}]
         }
-        puts "lockrange code $code centre [format %.4g [expr {$centre / 1e6}]] MHz, $side side: locked at $inside%, not at $outside%"
-        puts [format "lock_%s_pct = %.4g" $side $inside]
+        set words "lockrange code $code centre [format %.4g [expr {$centre / 1e6}]] MHz, $side side:"
+        if {[llength $inside] > 0} {
+            append words " locked at [join $inside {, }]%"
+        }
+        if {$lost ne ""} {
+            append words " not locked at $lost%"
+        }
+        puts $words
+        puts [format "lock_%s_pct = %.4g" $side [expr {[llength $inside] ? [lindex $inside end] : 0.0}]]
     }
 }
