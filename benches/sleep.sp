@@ -14,9 +14,9 @@
 .include saulock_testbench.spice
 ven en_drive 0 pwl(0 0 20n 0 20.1n {vdd} 320n {vdd} 320.1n 0)
 
-* Asleep only the carrier moves, and the 1 ns ceiling binds nowhere. The
-* run ends 1 ns after the last window, because a measure at the very last
-* timepoint finds nothing.
+* The 1 ns ceiling lets the step grow asleep, where only the carrier
+* moves. The run ends 1 ns after the last window, because a measure at the
+* very last timepoint finds nothing.
 .tran 20p 721n 0 1n
 .save i(vdd) v(en) v(xdut.logic_clk) v(clk_out) v(charge)
 
