@@ -222,7 +222,7 @@ The lockrange and calibration commands run the core with the reference,
 the disabled carrier slicer and the oscillator prescaler. One such run
 costs about 10 s of CPU for each 100 ns at a 10 ps step ceiling, five
 times the oscillator and bank alone, so free-running runs last 300 ns and
-lock runs 400 ns, and the lock search stops after three halvings (0.75%).
+lock runs 400 ns, and the lock search resolves 0.75% (section 5.9).
 
 5.4 Operating point of the stability testbench
 ----------------------------------------------
@@ -312,12 +312,123 @@ At tt, 902 MHz, the command took 8.9 minutes instead of 10.2 and gave the
 same code, window counts and errors (final code 14, +0.8292%), and at
 928 MHz code 11 and +0.6168%, as before.
 
-5.8 Looser tolerance in the whole-circuit runs
-----------------------------------------------
+5.8 Looser tolerance in every run
+---------------------------------
 
 The wake-up deck at tt and 915 MHz took 11.6 minutes of CPU at the
-default reltol and 9.3 minutes at 3e-3, both run side by side. The
-looser run moved the wake-up time from 1001 to 993 ns, the energy from
-2.526 to 2.499 nJ and the locked error with a 100 mV carrier from
-7.6e-7 to 4.5e-5%. A 20% saving does not pay for figures that move with
-a setting, so the whole-circuit runs keep the default.
+default reltol and 9.3 minutes at 3e-3, both run side by side with
+signoff sim. Two clean-clone CI runs, of commit aa8eaa2 at the default
+and of commit 186d03e at 3e-3, were then compared figure by figure. The
+runs fell from 404 to 343 minutes in all, with the wake-up testbench
+from 108 to 83 minutes and calibration from 150 to 114, while lockrange
+saved only 4 of its 88 minutes.
+
+Every row kept its margin. The figures that moved are those that rest on
+a phase or a tie. The wake-up time moved by up to 28 ns (1011 to 984 ns
+at ss and 902 MHz), as the step ceiling had moved it by 14 ns, because
+the pull-in after cal_done starts from whatever phase the carrier and
+the tank have there. The locked error stayed between 1e-7 and 3e-4%,
+against 0.1%. At tt and 902 MHz the last window of the search counted
+129 instead of 128, so bit 0 was kept and the error fell from +0.83% to
++0.10%. The energy moved by 1%, and the duty cycle, swing, peak
+gate-source voltage, start-up time and every calibrated error of the
+mismatch samples by less than 0.1%. Every run is now made at a reltol of
+3e-3.
+
+5.9 Lock range in one run a side
+--------------------------------
+
+The lockrange command ran a fresh 400 ns lock run for each trial of its
+search, three a side at each of three codes. It now runs one a side,
+with the carrier stepped outward from 3% to 5.25% in steps of 0.75%,
+and the figure is the last step still locked before the first one lost.
+The first step is a lone lock run of 400 ns from a free-running tank.
+Each later step lasts 110 ns, and the mean frequency over 60 cycles from
+30 ns after the step must match the carrier within 1e-4. Only when 3% is
+lost does a second run step up from 0.75%. The stepped phase of the
+carrier is a PWL source read by a behavioural sine, so the carrier has
+no phase jump.
+
+The command now simulates 5.9 us a corner instead of 8.7 us. At tt and
+ff every step held on both sides at every code, as the search had found
+(5.25%), and the command took 16.7 minutes at each corner with signoff
+sim. In the CI run of commit 2a61a5f every corner held every step.
+With a 50 mV carrier at tt, the low side at code 15 held at 0.75% and
+lost lock at 1.5%, which shows that a lost step is seen. That run was
+stopped after its first code.
+
+5.10 Testbench minutes in CI
+----------------------------
+
+The table below gives the minutes of single-thread runs of each
+testbench, as printed by ``scripts/bench_minutes.tcl`` at the end of
+three clean-clone CI runs on 8 cores. Commit aa8eaa2 holds the new
+sleep testbench and the calibration run stopped at cal_done, commit
+186d03e adds the reltol of 3e-3, and commit 2a61a5f the stepped
+lockrange.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - aa8eaa2
+     - 186d03e
+     - 2a61a5f
+   * - wakeup
+     - 8
+     - 107.6
+     - 82.5
+     - 66.1
+   * - calibration
+     - 14
+     - 149.6
+     - 114.0
+     - 90.9
+   * - lockrange
+     - 3
+     - 88.0
+     - 84.3
+     - 45.6
+   * - sleep
+     - 3
+     - 43.9
+     - 46.3
+     - 30.5
+   * - core
+     - 3
+     - 8.2
+     - 8.7
+     - 5.2
+   * - prescaler
+     - 3
+     - 6.7
+     - 6.9
+     - 4.5
+   * - stability and startup
+     - 6
+     - 0.4
+     - 0.4
+     - 0.3
+   * - total
+     -
+     - 404.4
+     - 343.1
+     - 243.2
+   * - CI, wall time
+     -
+     - 61
+     - 53
+     - 36
+
+The wake-up and calibration runs of 186d03e and 2a61a5f are the same
+decks at the same settings, yet took a fifth less in the later run, so
+the machine's speed moved by about that much between runs. A saving is
+therefore judged from runs made side by side (sections 5.6 to 5.9), and
+the CI time is taken to lie between 35 and 45 minutes. In the last
+15 minutes of the run of 186d03e, up to three runs of signoff sim ran
+beside it on the same machine. The longest runs
+are the lockrange command (16 minutes a corner) and the sleep testbench
+(12 minutes at ff), and both start last, after the 22 whole-circuit
+runs, because the runs are taken in the order of the rows.
+

@@ -106,7 +106,7 @@ the schematic.
        reach with this tank swing.
      - moderate
      - Energy recomputed at about 4.6 nJ; the stretch row stays unmet.
-     - ``wakeup`` prints energy_nj: 2.53 nJ at tt and 915 MHz, lower than
+     - ``wakeup`` prints energy_nj: 2.50 nJ at tt and 915 MHz, lower than
        the review's 4.6 nJ because the reference and tail settle in tens
        of nanoseconds. The stretch row stays unmet.
 

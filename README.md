@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 82d4489, whose circuits are those of this commit. Every figure is from the schematic with estimated wire loads and junction areas. No block is drawn yet, so no figure is extracted, and the real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`.
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 2a61a5f, whose circuits and testbenches are those of this commit. That CI run took 36 minutes on 8 cores, with 243 minutes of single-thread testbench runs. Every figure is from the schematic with estimated wire loads and junction areas. No block is drawn yet, so no figure is extracted, and the real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`.
 
 ### 2.1 Typical corner
 
@@ -48,21 +48,21 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 
 | Row | Limit | Figure at tt | Source | Testbench |
 | --- | --- | --- | --- | --- |
-| Lock, period error over 64 cycles, 902 / 915 / 928 MHz | at most 0.1% | 3.3e-5 / 5.5e-7 / 3.1e-4 % | schematic | wakeup |
+| Lock, period error over 64 cycles, 902 / 915 / 928 MHz | at most 0.1% | 1.8e-7 / 6.9e-7 / 2.8e-5 % | schematic | wakeup |
 | Cycle slips in the hold window | 0 | 0 at each carrier | schematic | wakeup |
-| Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1008 / 1001 / 983 ns | schematic | wakeup |
+| Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1013 / 993 / 987 ns | schematic | wakeup |
 | Clock duty cycle into 50 fF, 902 / 915 / 928 MHz | 45 to 55% | 49.9 / 49.9 / 49.9 % | schematic | wakeup |
 | Active current, locked, 1.8 V | at most 2.4 mA | 1.93 mA | schematic | wakeup |
-| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | +0.83 / +0.62 % | schematic | calibration |
+| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | +0.10 / +0.62 % | schematic | calibration |
 | Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | +0.99 to +1.02 % | schematic | calibration |
 | Spread at the middle code before calibration, 902 / 928 MHz | reported | -0.94 / -3.71 % | schematic | calibration |
 | Lock range below and above the centre, codes for 902, 915, 928 MHz | at least 3% | 5.25% or more each side | schematic | lockrange |
 | Reference settled within 5% after enable | at most 300 ns | 41 ns | schematic | startup |
 | Peak loop gain of the reference | at most -3 dB | -8.0 dB | schematic | stability |
 | Phase margin, carrier slicer / oscillator slicer | at least 45 deg | 87.5 / 85.0 deg | schematic | stability |
-| Sleep current at 70 C, entered from a running state | at most 2 uA | 0.076 uA | schematic | sleep |
-| Stretch: lock with a 100 mV carrier | at most 0.1% | 7.6e-7 % | schematic | wakeup |
-| Stretch: energy from enable to lock | at most 2 nJ | 2.53 nJ, unmet | schematic | wakeup |
+| Sleep current at 70 C, entered from a running state | at most 2 uA | 0.017 uA | schematic | sleep |
+| Stretch: lock with a 100 mV carrier | at most 0.1% | 4.5e-5 % | schematic | wakeup |
+| Stretch: energy from enable to lock | at most 2 nJ | 2.50 nJ, unmet | schematic | wakeup |
 | Model wake-up against transistors, band sweep | within 15%, 0 channels failed | not built | model | model |
 | Logic bench, reset test, flow violations and slack | 0, 0, 0, 0 ns | not built | | logic, flow |
 | Own: prescaler count against slicer edges | 0 | 0 | schematic | prescaler |
@@ -76,24 +76,24 @@ The table below is `spec/table.md` as written by that sign-off run, copied uncha
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Locked period error, 64-cycle mean, band edges | at most 0.1 | 0.00031194 | % | tt fin=928e6 | 2.1623e-06 | 0.00031194 | met on the schematic |
-| Locked period error, 64-cycle mean, 915 MHz | at most 0.1 | 5.5209e-07 | % | tt fin=915e6 | 5.5209e-07 | 5.5209e-07 | met on the schematic |
+| Locked period error, 64-cycle mean, band edges | at most 0.1 | 0.00028609 | % | ff fin=902e6 | 1.765e-07 | 0.00028609 | met on the schematic |
+| Locked period error, 64-cycle mean, 915 MHz | at most 0.1 | 6.8952e-07 | % | tt fin=915e6 | 6.8952e-07 | 6.8952e-07 | met on the schematic |
 | Cycle slips after lock, band edges | at most 0 | 0 |  | tt fin=902e6 | 0 | 0 | met on the schematic |
 | Cycle slips after lock, 915 MHz | at most 0 | 0 |  | tt fin=915e6 | 0 | 0 | met on the schematic |
-| Wake-up time, enable to lock, band edges | at most 1500 | 1011.3 | ns | ss fin=902e6 | 983.35 | 1011.3 | met on the schematic |
-| Wake-up time, enable to lock, 915 MHz | at most 1500 | 1001 | ns | tt fin=915e6 | 1001 | 1001 | met on the schematic |
-| Clock duty cycle into 50 fF, band edges | at least 45, at most 55 | 49.491 | % | ff fin=902e6 | 49.491 | 50.209 | met on the schematic |
-| Clock duty cycle into 50 fF, 915 MHz | at least 45, at most 55 | 49.89 | % | tt fin=915e6 | 49.89 | 49.89 | met on the schematic |
-| Supply current while locked, 1.8 V | at most 2.4 | 1.934 | mA | tt fin=915e6 | 1.934 | 1.934 | met on the schematic |
-| Locked period error with a 100 mV carrier | at most 0.1 | 7.6379e-07 | % | tt fin=915e6 vin=0.1 | 7.6379e-07 | 7.6379e-07 | met on the schematic (stretch) |
-| Supply energy from enable to lock, 1.8 V | at most 2 | 2.5261 | nJ | tt fin=915e6 | 2.5261 | 2.5261 | missed on the schematic (stretch) |
-| Free-running error at the calibrated code, band edges | at least -2.5, at most 2.5 | 1.18 | % | ss fin=928e6 | 0.1371 | 1.18 | met on the schematic |
+| Wake-up time, enable to lock, band edges | at most 1500 | 1013.5 | ns | tt fin=902e6 | 976.86 | 1013.5 | met on the schematic |
+| Wake-up time, enable to lock, 915 MHz | at most 1500 | 993.24 | ns | tt fin=915e6 | 993.24 | 993.24 | met on the schematic |
+| Clock duty cycle into 50 fF, band edges | at least 45, at most 55 | 49.47 | % | ff fin=902e6 | 49.47 | 50.224 | met on the schematic |
+| Clock duty cycle into 50 fF, 915 MHz | at least 45, at most 55 | 49.925 | % | tt fin=915e6 | 49.925 | 49.925 | met on the schematic |
+| Supply current while locked, 1.8 V | at most 2.4 | 1.9346 | mA | tt fin=915e6 | 1.9346 | 1.9346 | met on the schematic |
+| Locked period error with a 100 mV carrier | at most 0.1 | 4.4864e-05 | % | tt fin=915e6 vin=0.1 | 4.4864e-05 | 4.4864e-05 | met on the schematic (stretch) |
+| Supply energy from enable to lock, 1.8 V | at most 2 | 2.4989 | nJ | tt fin=915e6 | 2.4989 | 2.4989 | missed on the schematic (stretch) |
+| Free-running error at the calibrated code, band edges | at least -2.5, at most 2.5 | 1.18 | % | ss fin=928e6 | 0.09999 | 1.18 | met on the schematic |
 | Free-running error at the calibrated code, mismatch | at least -2.5, at most 2.5 | 1.021 | % | tt fin=915e6 sample 4 | 0.9884 | 1.021 | met on the schematic |
 | Free-running error at the middle code before calibration | no limit | -0.9402 | % | tt fin=902e6 | -9.069 | 5.196 | measured on the schematic (stretch) |
 | Lock range below the calibrated centre | at least 3 | 5.25 | % | tt | 5.25 | 5.25 | met on the schematic |
 | Lock range above the calibrated centre | at least 3 | 5.25 | % | tt | 5.25 | 5.25 | met on the schematic |
-| Supply current asleep, 70 C | at most 2 | 0.10559 | uA | ff temp=70 | 0.065694 | 0.10559 | met on the schematic |
-| Reference settled within 5% after enable | at most 300 | 50.087 | ns | ss | 35.113 | 50.087 | met on the schematic |
+| Supply current asleep, 70 C | at most 2 | 0.045592 | uA | ff temp=70 | 0.013244 | 0.045592 | met on the schematic |
+| Reference settled within 5% after enable | at most 300 | 50.108 | ns | ss | 35.116 | 50.108 | met on the schematic |
 | Peak loop gain of the reference's self-biased loop | at most -3 | -7.9906 | dB | ff | -8.0442 | -7.9906 | met on the schematic |
 | Phase margin of the carrier slicer's feedback loop | at least 45 | 82.239 | deg | ss | 82.239 | 92.193 | met on the schematic |
 | Phase margin of the oscillator slicer's feedback loop | at least 45 | 79.789 | deg | ss | 79.789 | 89.991 | met on the schematic |
@@ -105,13 +105,13 @@ The table below is `spec/table.md` as written by that sign-off run, copied uncha
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst difference between the gated count N and the slicer edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Tank swing of the p side at code 0, free-running | at least 120, at most 450 | 382.2 | mV | ff | 231.8 | 382.2 | met on the schematic |
+| Tank swing of the p side at code 0, free-running | at least 120, at most 450 | 382.21 | mV | ff | 231.8 | 382.21 | met on the schematic |
 | Tank swing of the n side at code 0, free-running | at least 120, at most 450 | 377.69 | mV | ff | 231.7 | 377.69 | met on the schematic |
 | Tank swing of the p side at code 31, free-running | at least 120, at most 450 | 146.97 | mV | ss | 146.97 | 311.15 | met on the schematic |
-| Tank swing of the n side at code 31, free-running | at least 120, at most 450 | 146.56 | mV | ss | 146.56 | 308.82 | met on the schematic |
-| Clock duty cycle into 50 fF at code 0, free-running | at least 45, at most 55 | 50.58 | % | ss | 49.873 | 50.58 | met on the schematic |
-| Clock duty cycle into 50 fF at code 31, free-running | at least 45, at most 55 | 51.128 | % | ss | 49.813 | 51.128 | met on the schematic |
-| Peak gate-source voltage of the cross-coupled pair, start-up included | at most 2 | 1.8321 | V | ff | 1.3725 | 1.8321 | met on the schematic |
+| Tank swing of the n side at code 31, free-running | at least 120, at most 450 | 146.56 | mV | ss | 146.56 | 308.81 | met on the schematic |
+| Clock duty cycle into 50 fF at code 0, free-running | at least 45, at most 55 | 50.579 | % | ss | 49.871 | 50.579 | met on the schematic |
+| Clock duty cycle into 50 fF at code 31, free-running | at least 45, at most 55 | 51.127 | % | ss | 49.812 | 51.127 | met on the schematic |
+| Peak gate-source voltage of the cross-coupled pair, start-up included | at most 2 | 1.8322 | V | ff | 1.3726 | 1.8322 | met on the schematic |
 
 The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from the waveforms of that sign-off run (`make wakeup` draws the same plot from a fresh run). The tank starts within about 10 ns of the enable edge, the logic runs one short oscillator check and five windows of 128 carrier cycles, and injection turns on at 993 ns.
 
@@ -155,7 +155,7 @@ The targets are listed in the following table.
 | `make` | Compiles the RTL for d_cosim and checks that the committed gate-level netlist matches a fresh synthesis |
 | `make test` | The project's tests: the measurement scripts on generated signals, and the logic's own Icarus test |
 | `make wakeup` | One wake-up at tt and 915 MHz, plotted to `doc/wakeup_tt_915.png` |
-| `make signoff` | `signoff run signoff/saulock.toml`, about 75 minutes on 8 cores |
+| `make signoff` | `signoff run signoff/saulock.toml`, 35 to 45 minutes on 8 cores |
 | `bash .ci/run` | Everything CI does |
 
 Figures that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
