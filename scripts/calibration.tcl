@@ -79,8 +79,8 @@ puts "final_code = $code"
 # Free-running error at the chosen code and at the middle code
 # ----------------------------------------------------------------------
 
-lassign [corerun::frequency $code 0 $fin $vin] chosen
+lassign [corerun::frequency $code $fin $vin] chosen
 puts [format "cal_free_mhz = %.6g" [expr {$chosen / 1e6}]]
 puts [format "cal_error_pct = %.4g" [expr {100.0 * ($chosen - $fin) / $fin}]]
-lassign [corerun::frequency 16 0 $fin $vin] middle
+lassign [corerun::frequency 16 $fin $vin] middle
 puts [format "spread_pct = %.4g" [expr {100.0 * ($middle - $fin) / $fin}]]

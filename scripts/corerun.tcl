@@ -108,19 +108,14 @@ proc corerun::deck {code injection fin vin stop {carrier ""}} {
     return [join $lines \n]
 }
 
-# Mean oscillator and carrier frequencies over a fixed count of cycles
+# Mean free-running oscillator and carrier frequencies over 100 cycles
 # late in a run, from the slicer output's and the carrier's rising edges.
-# A free-running tank settles in 150 ns; pull-in near the edge of the
-# lock range takes longer, so runs with injection are longer.
-proc corerun::frequency {code injection fin vin} {
+# A free-running tank settles in 150 ns.
+proc corerun::frequency {code fin vin} {
     variable count
-    if {$injection} {
-        lassign {400n 250n 120} stop from cycles
-    } else {
-        lassign {300n 150n 100} stop from cycles
-    }
+    lassign {300n 150n 100} stop from cycles
     set last [expr {$cycles + 1}]
-    set text [deck $code $injection $fin $vin $stop]
+    set text [deck $code 0 $fin $vin $stop]
     append text \n [join [list \
         ".meas tran osc_first when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
         ".meas tran osc_last when v(osc_clk)=\{vdd/2\} rise=$last td=$from" \
@@ -128,7 +123,7 @@ proc corerun::frequency {code injection fin vin} {
         ".meas tran carrier_last when v(carrier)=0 rise=$last td=$from" \
         ".end"] \n]
     set values [simulate run[incr count] $text]
-    set where "core run $count (code $code, injection $injection, $fin Hz)"
+    set where "core run $count (code $code, free-running, $fin Hz)"
     set oscillator [expr {$cycles / ([value $values osc_last $where] - [value $values osc_first $where])}]
     set carrier [expr {$cycles / ([value $values carrier_last $where] - [value $values carrier_first $where])}]
     return [list $oscillator $carrier]
@@ -143,7 +138,7 @@ proc corerun::frequency {code injection fin vin} {
 # a few tens of ns.
 proc corerun::holding {code centre sign offsets vin tolerance} {
     variable count
-    set edges {}
+    set steps {}
     set start 0.0
     set phase 0.0
     set points [list 0 0]
@@ -163,7 +158,7 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
         lappend measures \
             ".meas tran first$index when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
             ".meas tran last$index when v(osc_clk)=\{vdd/2\} rise=[expr {$cycles + 1}] td=$from"
-        lappend edges [list $offset $fin $cycles]
+        lappend steps [list $fin $cycles]
         set start $end
         incr index
     }
@@ -176,8 +171,8 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
     set where "core run $count (code $code, carrier stepped from $centre Hz)"
     set locked {}
     set index 0
-    foreach edge $edges {
-        lassign $edge offset fin cycles
+    foreach step $steps {
+        lassign $step fin cycles
         set span [expr {[value $values last$index $where] - [value $values first$index $where]}]
         lappend locked [expr {abs($cycles / $span - $fin) / $fin < $tolerance}]
         incr index

@@ -29,8 +29,8 @@ proc held {code centre sign offsets} {
 }
 
 # code table from the ends of the bank, 1/f^2 linear in code
-lassign [corerun::frequency 0 0 915e6 $vin] top
-lassign [corerun::frequency 31 0 915e6 $vin] bottom
+lassign [corerun::frequency 0 915e6 $vin] top
+lassign [corerun::frequency 31 915e6 $vin] bottom
 set offset [expr {1.0 / ($top * $top)}]
 set slope [expr {(1.0 / ($bottom * $bottom) - $offset) / 31.0}]
 puts [format "free_code0_mhz = %.6g" [expr {$top / 1e6}]]
@@ -39,7 +39,7 @@ puts [format "free_code31_mhz = %.6g" [expr {$bottom / 1e6}]]
 foreach target {902e6 915e6 928e6} {
     set code [expr {round((1.0 / ($target * $target) - $offset) / $slope)}]
     set code [expr {max(0, min(31, $code))}]
-    lassign [corerun::frequency $code 0 $target $vin] centre
+    lassign [corerun::frequency $code $target $vin] centre
     puts [format "centre_%d_mhz = %.6g" [expr {round($target / 1e6)}] [expr {$centre / 1e6}]]
 
     foreach {side sign} {low -1 high 1} {
