@@ -127,7 +127,7 @@ module saulock_sar (
           // read
           if (phase == close + 6'd2) begin
             again <= retry;
-            if (state == Search && !retry && count <= CountCentre)
+            if (state == Search && !retry && count < CountCentre)
               code <= code & ~trial;
           end
 

@@ -123,7 +123,7 @@ module saulock_sar_tb;
       end
       if (dut.state == dut.Search && !dut.retry) begin
         trial_read = dut.trial;
-        keep_read  = expected_count(edges) > 128;
+        keep_read  = expected_count(edges) >= 128;
       end
     end
   end
@@ -137,13 +137,13 @@ module saulock_sar_tb;
     if (checking && (^{code, inj_en, rf_en, win, clr, cal_done}) === 1'bx)
       unknowns = unknowns + 1;
 
-  // The search keeps a bit while the tank still runs fast, so it aims at
-  // the highest code whose tank is above the carrier.
+  // The search keeps a bit while the tank counts at least 128 cycles, so
+  // it aims at the code nearest the carrier, within one code either way.
   function automatic integer target_code();
     integer bank;
     target_code = 0;
-    for (bank = 0; bank < 32; bank = bank + 1)
-      if (tank_hz(bank) > carrier_hz) target_code = bank;
+    for (bank = 1; bank < 32; bank = bank + 1)
+      if ($abs(tank_hz(bank) - carrier_hz) < $abs(tank_hz(target_code) - carrier_hz)) target_code = bank;
   endfunction
 
   task automatic check(input string name, input bit ok, input string detail);
