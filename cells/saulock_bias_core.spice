@@ -46,8 +46,8 @@ XM8 ngate sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * edge until ngate rises, so it draws nothing once the core runs. The core
 * therefore starts from an en edge only, not from a supply ramp with en high.
 XM9  kick      en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges a few fF
-XM10 kick      ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the kick 8 to 19 ns after en
+XM10 kick      ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ends the kick as ngate starts to rise
 XM11 pgate     en    kick_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cuts the kick while asleep
-XM12 kick_tail kick  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the kick to 35 to 70 uA
+XM12 kick_tail kick  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a weak kick that overshoots the final current about twice, not four times
 
 .ends saulock_bias_core

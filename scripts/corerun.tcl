@@ -67,11 +67,9 @@ proc corerun::value {values name where} {
 # Core deck
 # ----------------------------------------------------------------------
 
-# Bias, core, the disabled carrier slicer on rf_in and the oscillator
-# prescaler as the core's load, with the code and inj_en driven through
-# kit buffers. The carrier is a sine of peak vin behind 300 ohm.
-# A carrier other than the plain sine is given as its SPICE lines, which
-# drive the node carrier.
+# The core set-up of benches/saulock_core_setup.spice, with the code and
+# inj_en held. The carrier is a sine of peak vin, or the SPICE lines given,
+# which drive the node carrier.
 proc corerun::deck {code injection fin vin stop {carrier ""}} {
     variable root
     set header [setting SIGNOFF_HEADER ""]
@@ -79,32 +77,22 @@ proc corerun::deck {code injection fin vin stop {carrier ""}} {
     if {$carrier eq ""} {
         set carrier [list "vsrc carrier 0 sin(0 $vin $fin)"]
     }
+    set drives {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend drives [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+    }
+    lappend drives [expr {$injection ? "vdd" : "0"}]
     set lines [list "* saulock core run, code $code, injection $injection, $fin Hz" \
         ".include \"$header\"" ".include \"$netlist\"" \
         ".include \"$root/cells/saulock_bias.spice\"" \
         ".include \"$root/cells/saulock_core.spice\"" \
         ".include \"$root/benches/saulock_inductor.spice\"" \
+        ".include \"$root/benches/saulock_core_setup.spice\"" \
         "vdd vdd 0 {vdd}" \
-        "ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd})" \
-        "xen en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_2" \
-        "xbias vdd 0 en iref_osc iref_inj saulock_bias" \
-        "xcore vdd 0 tank_p tank_n rf_in iref_osc iref_inj en inj_en code4 code3 code2 code1 code0 osc_clk clk_out saulock_core" \
-        "xind tank_p tank_n vdd saulock_inductor" \
-        "xrf_slicer vdd 0 0 rf_in rf_clk saulock_slicer" \
-        "xdivider vdd 0 en osc_clk 0 vdd q1 q2 saulock_prescaler" \
-        "cload clk_out 0 50f" \
         {*}$carrier \
-        "rsrc carrier rf_in 300" \
-        "cwire rf_in 0 10f"]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "vcode$bit code${bit}_drive 0 $level" \
-            "xcode$bit code${bit}_drive 0 0 vdd vdd code$bit sky130_fd_sc_hd__buf_2"
-    }
-    lappend lines "vinj inj_drive 0 [expr {$injection ? "{vdd}" : "0"}]" \
-        "xinj inj_drive 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2" \
+        "xsetup vdd carrier [join $drives] saulock_core_setup" \
         ".tran 10p $stop" \
-        ".option method=gear"
+        ".option method=gear"]
     return [join $lines \n]
 }
 
@@ -117,8 +105,8 @@ proc corerun::frequency {code fin vin} {
     set last [expr {$cycles + 1}]
     set text [deck $code 0 $fin $vin $stop]
     append text \n [join [list \
-        ".meas tran osc_first when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
-        ".meas tran osc_last when v(osc_clk)=\{vdd/2\} rise=$last td=$from" \
+        ".meas tran osc_first when v(xsetup.osc_clk)=\{vdd/2\} rise=1 td=$from" \
+        ".meas tran osc_last when v(xsetup.osc_clk)=\{vdd/2\} rise=$last td=$from" \
         ".meas tran carrier_first when v(carrier)=0 rise=1 td=$from" \
         ".meas tran carrier_last when v(carrier)=0 rise=$last td=$from" \
         ".end"] \n]
@@ -156,8 +144,8 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
         lappend points [format %.6e $end] [format %.9g $phase]
         set from [format %.6e [expr {$start + $settle}]]
         lappend measures \
-            ".meas tran first$index when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
-            ".meas tran last$index when v(osc_clk)=\{vdd/2\} rise=[expr {$cycles + 1}] td=$from"
+            ".meas tran first$index when v(xsetup.osc_clk)=\{vdd/2\} rise=1 td=$from" \
+            ".meas tran last$index when v(xsetup.osc_clk)=\{vdd/2\} rise=[expr {$cycles + 1}] td=$from"
         lappend steps [list $fin $cycles]
         set start $end
         incr index

@@ -2,8 +2,8 @@
 # calibration.tcl  calibrated code and its free-running error
 # ----------------------------------------------------------------------
 
-source [file join [file dirname [info script]] corerun.tcl]
-source [file join [file dirname [info script]] lockmeas.tcl]
+source [file join [file dirname [info script]] .. scripts corerun.tcl]
+source [file join [file dirname [info script]] .. scripts lockmeas.tcl]
 
 set fin [corerun::setting SIGNOFF_FIN 915e6]
 set vin [corerun::setting SIGNOFF_VIN 0.15]

@@ -2,7 +2,7 @@
 # lockrange.tcl  lock range of the core with the code frozen
 # ----------------------------------------------------------------------
 
-source [file join [file dirname [info script]] corerun.tcl]
+source [file join [file dirname [info script]] .. scripts corerun.tcl]
 
 set vin [corerun::setting SIGNOFF_VIN 0.15]
 set tolerance 1e-4

@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------
+* saulock_core_setup.spice  core with its bias, loads and drivers
+* ----------------------------------------------------------------------
+
+* Bias, core, the disabled carrier slicer on rf_in and the oscillator
+* prescaler held in clear as the load of osc_clk. The code and inj_en
+* arrive through kit buffers as they do from the logic, and the carrier
+* drives rf_in through 300 ohm.
+.subckt saulock_core_setup vdd carrier code4_drive code3_drive code2_drive code1_drive code0_drive inj_drive
+ven    en_drive 0 pwl(0 0 5n 0 5.1n {vdd})
+xen    en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xcode4 code4_drive 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+xcode3 code3_drive 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+xcode2 code2_drive 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xcode1 code1_drive 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xcode0 code0_drive 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xinj   inj_drive 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
+
+xbias vdd 0 en iref_osc iref_inj saulock_bias
+xcore vdd 0 tank_p tank_n rf_in iref_osc iref_inj en inj_en
++     code4 code3 code2 code1 code0 osc_clk clk_out saulock_core
+xind  tank_p tank_n vdd saulock_inductor
+
+xrf_slicer vdd 0 0 rf_in rf_clk saulock_slicer
+xdivider   vdd 0 en osc_clk 0 vdd q1 q2 saulock_prescaler
+cload      clk_out 0 50f
+
+rsrc  carrier rf_in 300
+cwire rf_in 0 10f
+.ends saulock_core_setup
