@@ -33,29 +33,29 @@ vtest  test 0 dc 0 ac 1
 * return ratios are combined (Middlebrook's double injection), which
 * keeps the loading on both sides of the break. The probes carry no DC,
 * so the operating point is the closed loop's. A closed slicer of each
-* kind runs beside them for comparison.
+* kind runs beside them for comparison. The prescalers that the slicers
+* drive are left out: their dynamic nodes kept the operating point from
+* converging without gmin stepping, and they load only the last stage,
+* outside the loop.
 
 * ----------------------------------------------------------------------
-* Carrier slicer: 300 ohm source, carrier prescaler load
+* Carrier slicer: 300 ohm source
 * ----------------------------------------------------------------------
 
 rrfv    rf_v 0 300
 xrfv    vdd 0 en rf_v rf_v_feedback rf_v_stage1 rf_v_out saulock_slicer_open
 vrfv    rf_v_feedback rf_v_stage1 dc 0 ac 1
-xrfv_ps vdd 0 en rf_v_out vdd 0 rf_v_q1 rf_v_q2 saulock_prescaler
 
 rrfi    rf_i 0 300
 xrfi    vdd 0 en rf_i rf_i_feedback rf_i_stage1 rf_i_out saulock_slicer_open
 vrfi    rf_i_stage1 rf_i_feedback dc 0
 irfi    0 rf_i_feedback dc 0 ac 1
-xrfi_ps vdd 0 en rf_i_out vdd 0 rf_i_q1 rf_i_q2 saulock_prescaler
 
 rrfc    rf_c 0 300
 xrfc    vdd 0 en rf_c rf_c_out saulock_slicer
-xrfc_ps vdd 0 en rf_c_out vdd 0 rf_c_q1 rf_c_q2 saulock_prescaler
 
 * ----------------------------------------------------------------------
-* Oscillator slicer: one tank side, 20 fF driver and oscillator prescaler
+* Oscillator slicer: one tank side and 20 fF of driver
 * ----------------------------------------------------------------------
 
 * Half of the 20 nH differential inductor with the tank's capacitance,
@@ -66,7 +66,6 @@ rtkv    vdd tank_v 600
 xtkv    vdd 0 en tank_v tank_v_feedback tank_v_stage1 tank_v_out saulock_slicer_open
 vtkv    tank_v_feedback tank_v_stage1 dc 0 ac 1
 ctkv_ck tank_v_out 0 20f
-xtkv_ps vdd 0 en tank_v_out 0 vdd tank_v_q1 tank_v_q2 saulock_prescaler
 
 ltki    vdd tank_i 10n
 ctki    vdd tank_i 3p
@@ -75,14 +74,12 @@ xtki    vdd 0 en tank_i tank_i_feedback tank_i_stage1 tank_i_out saulock_slicer_
 vtki    tank_i_stage1 tank_i_feedback dc 0
 itki    0 tank_i_feedback dc 0 ac 1
 ctki_ck tank_i_out 0 20f
-xtki_ps vdd 0 en tank_i_out 0 vdd tank_i_q1 tank_i_q2 saulock_prescaler
 
 ltkc    vdd tank_c 10n
 ctkc    vdd tank_c 3p
 rtkc    vdd tank_c 600
 xtkc    vdd 0 en tank_c tank_c_out saulock_slicer
 ctkc_ck tank_c_out 0 20f
-xtkc_ps vdd 0 en tank_c_out 0 vdd tank_c_q1 tank_c_q2 saulock_prescaler
 
 .control
 op
