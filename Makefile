@@ -7,9 +7,9 @@ CONFIG  := signoff/saulock.toml
 RTL     := rtl/saulock_sar.sv
 BUILD   := build
 
-.PHONY: all logic gates test wakeup signoff clean
+.PHONY: all logic gates layout layout-plot test crossings wakeup signoff clean
 
-all: logic gates
+all: logic gates layout
 
 # ----------------------------------------------------------------------
 # Logic
@@ -32,6 +32,27 @@ $(BUILD)/logic/saulock_logic_gates.spice: $(RTL) scripts/logic_synth.tcl scripts
 	tclsh scripts/logic_spice.tcl $(BUILD)/logic/saulock_sar_gates.v $@
 
 # ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN  := saulock_bank saulock_slicer
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# Each subcell is drawn alone in its own Magic session, because a second
+# GDS write in one session loses the poly resistor's implant layer.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw_cell.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && CELL=$* $(MAGIC) $(CURDIR)/layout/draw_cell.tcl < /dev/null > $*.log 2>&1 \
+	    || { tail -30 $*.log; exit 1; }
+	test -s $@
+
+# The plot of the layout in doc/ is remade by hand after a layout change.
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_plot.py $(BUILD)/layout/saulock_bank.gds doc/saulock_bank_layout.png
+
+# ----------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------
 
@@ -45,6 +66,27 @@ test: logic gates
 	    tests/logic/saulock_sar_tb.sv $(BUILD)/logic/saulock_sar_gates.v \
 	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(BUILD)/logic/saulock_sar_gates_tb.vvp
+
+# Each block's shortest testbench at the crossings of the ranges, the
+# whole circuit at the slow, cold crossing at both band edges, and the
+# second wake-up at tt. Not part of CI; the results go to doc/.
+CROSSINGS := tests/crossings/saulock_crossings.toml
+CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_vdd ff_hot_high_rc
+
+crossings: logic layout
+	mkdir -p $(BUILD)/crossings
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	    for bench in startup stability prescaler core; do \
+	        $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --out $(BUILD)/crossings/$$bench-$$corner -j 1 \
+	            > $(BUILD)/crossings/$$bench-$$corner.log 2>&1 || status=1; \
+	    done; \
+	done; \
+	$(SIGNOFF) sim $(CROSSINGS) wakeup --corner ss_cold_low_rc --at fin=902e6,928e6 --out $(BUILD)/crossings/wakeup-ss_cold_low_rc -j 2 \
+	    > $(BUILD)/crossings/wakeup-ss_cold_low_rc.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) rewake --corner tt --out $(BUILD)/crossings/rewake-tt -j 1 \
+	    > $(BUILD)/crossings/rewake-tt.log 2>&1 || status=1; \
+	grep -h "^row" $(BUILD)/crossings/*.log; exit $$status
 
 wakeup: logic
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt

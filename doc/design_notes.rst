@@ -136,11 +136,14 @@ matches on [^;]* instead.
 3.5 Search bias
 ---------------
 
-The rule that keeps a bit when N > 128 leaves the tank fast, between 0
-and one step plus one count above the carrier. The logic test therefore
-checks the code against the highest code whose tank is still above the
-carrier. A sixth window comparing the chosen code with its neighbour would
-centre the result and is not built.
+The rule that kept a bit only when N > 128 left the tank fast, between 0
+and one step plus one count above the carrier, and every calibrated
+error of the sign-off runs was positive (+0.14 to +1.18%). A count of
+128 means that the tank ran within one count either side of the carrier
+over the window, so the bit is now kept when N >= 128. The logic's
+Icarus test then ends on codes between 0.71% below and 0.94% above the
+carrier, and checks each code against the code nearest the carrier,
+within one code either way.
 
 4. Oscillator and bank
 ======================
@@ -183,12 +186,32 @@ runs at the crossings).
 4.4 Start-up overshoot of the tail
 ----------------------------------
 
-The reference's start-up kick runs the tail at about twice its final
-current from 10 to 40 ns after en, and the pair's peak gate-source
-voltage reached 1.92 V at ff before the tail was reduced, against a
-2.0 V limit. In steady state the peak is about 1.0 V. A shorter kick in
-the reference would remove the overshoot at its source and has not been
-tried.
+The reference's start-up kick ran its output current up to 4.5 times its
+final value at tt (5.2 at ff) for about 10 ns, and then let it fall back
+over about 30 ns, so the pair's peak gate-source voltage reached 1.83 V
+at ff (CI run of 2a61a5f). Plain ngspice runs of the startup testbench,
+by process corner only, showed that a longer current limiter alone
+trades overshoot for settling time (l = 8 um: 2.0 times, 74 to 85 ns),
+while a wider device ending the kick lets it stop sooner. The limiter is
+now 4 um long and the device that ends the kick 4 um wide. The peak is
+2.0 times the final current at tt, and the reference settles in 48.8,
+65.3 and 36.8 ns at tt, ss and ff (signoff sim startup at commit
+0a98f14). The core testbench at ff then gave a peak gate-source voltage
+of 1.20 V instead of 1.83 V (signoff sim core, ff, same commit).
+
+4.5 Bank of unit cells
+----------------------
+
+The bank's bits were rebuilt from one unit cell of two 4.95 um MIM
+plates and one 6.25 um switch, repeated 2^k times for bit k. With the
+dc devices of the unit (two pull-downs and two pull-ups) repeated in
+every unit as well, the swing at code 0 fell from 290 to 91 mV per side
+at tt (signoff sim core, tt). Each pull-up is a resistance in series
+with its plate, and 31 of them in parallel load the tank heavily. The
+dc devices are one set a bit again, shared by the bit's units, and the
+swing is back at 290 mV. Code 0 now runs at 1030.1 MHz instead of
+1034.9 MHz, because 16 small plates have more edge capacitance than one
+large plate (signoff sim core, tt, commit 280e6f6).
 
 5. Testbenches and simulation
 =============================
@@ -227,10 +250,16 @@ lock runs 400 ns, and the lock search resolves 0.75% (section 5.9).
 5.4 Operating point of the stability testbench
 ----------------------------------------------
 
-The sign-off run noted that the stability testbench's operating point
-converged only through ngspice's transient fallback, so a node may be
-unsettled. The opened and closed slicers and the reference show the
-expected bias, but the cause has not been traced.
+The stability testbench's operating point converged only after dynamic
+gmin stepping had failed and true gmin stepping had been started. With
+the options that turn gmin and source stepping off, ngspice fell back to
+a transient operating point and the reference read 19.24 uA instead of
+20.19 uA. Removing the four prescalers that the slicers drive let the
+operating point converge directly at tt, ss and ff, with the same
+figures to five digits at tt, because the prescalers load only the last
+stage, outside the slicer loop. A post script now fails any run whose
+log shows the transient fallback (signoff sim stability at commit
+82ae6c9; the fallback was forced on a copy to check the script).
 
 5.5 Sleep current lost in the carrier's reactive current
 --------------------------------------------------------

@@ -17,11 +17,14 @@ lassign [dict get $waves 3] - supply
 lassign [dict get $waves 4] - tank
 lassign [dict get $waves 5] - window
 
+# A run with a second wake-up is judged from the last rise of en, with
+# its hold window moved on by as much.
 set enable_edges [lockmeas::crossings $times $enable [expr {$vdd / 2}] rise]
 if {[llength $enable_edges] == 0} {
     error "en never rises"
 }
-set enable_time [lindex $enable_edges 0]
+set enable_time [lindex $enable_edges end]
+set hold_start [expr {$hold_start + $enable_time - [lindex $enable_edges 0]}]
 set clock_rise [lockmeas::crossings $times $clock [expr {$vdd / 2}] rise]
 set clock_fall [lockmeas::crossings $times $clock [expr {$vdd / 2}] fall]
 set carrier_rise [lockmeas::crossings $times $carrier 0.0 rise]
@@ -62,7 +65,12 @@ if {$locked_at eq ""} {
 puts [format "active_ma = %.6g" [expr {1e3 * $charge_hold / $hold_length}]]
 
 # tank start-up beside the first window
-set window_edges [lockmeas::crossings $times $window [expr {$vdd / 2}] rise]
+set window_edges {}
+foreach edge [lockmeas::crossings $times $window [expr {$vdd / 2}] rise] {
+    if {$edge > $enable_time} {
+        lappend window_edges $edge
+    }
+}
 if {[llength $window_edges] == 0} {
     error "the first window never opens"
 }
