@@ -461,3 +461,66 @@ are the lockrange command (16 minutes a corner) and the sleep testbench
 (12 minutes at ff), and both start last, after the 22 whole-circuit
 runs, because the runs are taken in the order of the rows.
 
+5.11 Search for the edge of the lock range
+------------------------------------------
+
+A sweep in one run a side was tried in place of the stepped lockrange
+run: the core locks to a carrier at its free-running centre for 300 ns,
+the carrier moves to 4% in 50 ns and then outward at 0.008% a ns, and
+the oscillator's phase against the carrier is read at each rising edge
+of osc_clk. At tt, at the code for 915 MHz, above the centre, the phase
+moved smoothly to 0.38 cycle at 7.4% and the oscillator slipped at
+7.86% (first edge half a cycle from the centre phase). A quarter-cycle
+rule, which is where Adler's equation loses lock, read 4.26%, so this
+oscillator holds lock well past a 90 degree phase and only a slip marks
+the edge. The run needs a stop soon after the slip to be affordable.
+A detector that mixed the tank with the carrier and compared the
+filtered vector with its value at the centre never fired, because the
+filtered vector shrank to a fifth of its size while the phase was still
+locked (cause not traced), so each run went on to 15% and cost about
+6 minutes of CPU. With six such runs a corner the lockrange testbench
+would take about 35 minutes a corner, so the stepped run to 5.25% was
+kept, and the true edge stays open (signoff sim of a one-side copy of
+the command at tt, commit be33867, two runs).
+
+6. Layout
+=========
+
+6.1 Bank
+--------
+
+The bank is a 7 by 5 array of the unit cell inside a ring of dummy
+units, 197 by 116 um. Bit 4 takes the rim, bit 0 the centre and the four
+inner corners are dummies, so that every bit's centroid is on the
+array's centre, and columns alternate in orientation so that facing tank
+strips belong to the same net. The tank nets run on metal4 and metal5
+and reach the top edge as two 4 um metal4 pins 20 um apart. The
+extraction gives 245 and 244 fF of wiring on tank_p and tank_n, of which
+about 49 fF between them lies inside the fixed plates, and about 15 fF a
+unit a side on the bit nets, which the schematic does not hold (signoff
+extract of the bank as committed in be33867). That wiring lowers every code's
+frequency and shrinks the step; it has not been simulated yet.
+
+6.2 Oscillator slicer
+---------------------
+
+The 50 um feedback resistor could not be drawn as one device without
+making the cell 56 um wide, and the generator's own fold extracted as
+45.97 um, which the 1% size rule refuses. It is drawn as four straight
+12.5 um legs joined in metal1, which the match merges back to 50 um. A
+second GDS write in one Magic session loses the resistor's implant
+layer, so the resistor then extracts as a generic poly resistor and LVS
+fails. Each subcell is therefore written in its own Magic session
+(make layout).
+
+6.3 Oscillator and assembly
+---------------------------
+
+The oscillator cell was not drawn in this round, so the core is not
+assembled. The assembly script (layout/saulock_core.tcl) places the bank,
+the oscillator above it with the tank pins abutting over a 6 um channel,
+the slicer turned so that its input faces the tank, the clock driver with
+its tap cell, and vdd and vss rings on metal3. With a stand-in oscillator
+of the same pins it passed the kit's DRC and Magic's full rules (signoff
+run of a copy of the core configuration, DRC only); LVS of the assembly
+has not been run.

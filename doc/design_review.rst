@@ -37,7 +37,8 @@ the schematic.
        own row prescaler_count. It reads 0 at tt, ss and ff. The
        ``calibration`` testbench prints each window's slicer edges beside
        the code that the logic kept, and every decision at tt agreed
-       with N > 128.
+       with the rule of that time, N > 128. The logic now keeps the bit
+       at N >= 128 (design notes 3.5).
    * - 2
      - Lock and slips were measured from the lock instant, so a slip could
        never fail. An Adler case at 1.01 times the lock range passed.
@@ -84,8 +85,9 @@ the schematic.
      - ``sleep`` enters sleep from a running state (en high for 300 ns,
        then low for 400 ns) at 70 C at every corner, and reads the charge
        drawn from vdd over whole carrier periods (design notes 5.5). The
-       second wake-up after en has been low for 200 ns is part of the
-       crossing runs, still pending.
+       second wake-up, with en low for 200 ns after the first
+       calibration, is the ``rewake`` testbench of ``make crossings``,
+       recorded in doc/crossings.rst.
    * - 7
      - The flow defined the two logic clocks as related, so every crossing
        showed negative setup slack.
@@ -100,7 +102,10 @@ the schematic.
        first timed whole-circuit run.
      - The first whole-circuit run was timed (design notes). CI makes a
        timed ``signoff run`` on a clean clone and prints each
-       testbench's minutes (``scripts/bench_minutes.tcl``).
+       testbench's minutes (``scripts/bench_minutes.tcl``). The circuit
+       fault (the start-up kick gated by sleep) reruns only the startup
+       testbench, and the layout fault (a bank unit on the wrong bit)
+       only LVS.
    * - 9
      - The energy budget was wrong and the 2 nJ stretch goal is out of
        reach with this tank swing.
