@@ -143,7 +143,12 @@ error of the sign-off runs was positive (+0.14 to +1.18%). A count of
 over the window, so the bit is now kept when N >= 128. The logic's
 Icarus test then ends on codes between 0.71% below and 0.94% above the
 carrier, and checks each code against the code nearest the carrier,
-within one code either way.
+within one code either way. In the CI run of commit 7c3ea25 the errors
+at the calibrated code were -0.03% and +0.29% at tt, +0.73% and +0.70%
+at ss, +0.58% and +0.51% at ff (902 and 928 MHz), and +0.02 to +0.06%
+over the eight mismatch samples at 915 MHz, against +0.99 to +1.02%
+before. Only one of the fourteen is below zero, so the search still
+leans to the fast side at ss and ff.
 
 4. Oscillator and bank
 ======================
@@ -449,6 +454,14 @@ lockrange.
      - 61
      - 53
      - 36
+
+The clean-clone CI run of commit 7c3ea25, with the new reference kick,
+the tie rule, the bank of unit cells and the core configuration, took
+42 minutes, while ``make crossings`` used two to three further cores
+for its first 25 minutes. Its single-thread minutes were: wakeup 81.7
+(8 runs), calibration 101.9 (14), lockrange 51.3 (3, 17.6 at most),
+sleep 27.2 (3), core 5.7, prescaler 4.6, stability and startup 0.1, in
+all 272.5, and 2.0 for the core configuration's own testbench.
 
 The wake-up and calibration runs of 186d03e and 2a61a5f are the same
 decks at the same settings, yet took a fifth less in the later run, so

@@ -77,9 +77,9 @@ proc lockmeas::crossings {times values level direction} {
     return $found
 }
 
-# First time the positive peaks of an oscillation reach share of their
-# mean between from and to.
-proc lockmeas::settled {times values from to share} {
+# First time, at or after after, that the positive peaks of an
+# oscillation reach share of their mean between from and to.
+proc lockmeas::settled {times values from to share {after ""}} {
     set peaks {}
     set previous [lindex $values 0]
     set rising 0
@@ -103,6 +103,9 @@ proc lockmeas::settled {times values from to share} {
     }
     set level [expr {$share * $sum / $count}]
     foreach peak $peaks {
+        if {$after ne "" && [lindex $peak 0] < $after} {
+            continue
+        }
         if {[lindex $peak 1] >= $level} {
             return [lindex $peak 0]
         }

@@ -75,6 +75,6 @@ if {[llength $window_edges] == 0} {
     error "the first window never opens"
 }
 set window_open [lindex $window_edges 0]
-set tank_ready [lockmeas::settled $times $tank [expr {$window_open + 50e-9}] [expr {$window_open + 150e-9}] 0.9]
+set tank_ready [lockmeas::settled $times $tank [expr {$window_open + 50e-9}] [expr {$window_open + 150e-9}] 0.9 $enable_time]
 puts [format "first_window_ns = %.6g" [expr {1e9 * ($window_open - $enable_time)}]]
 puts [format "tank_90pct_ns = %.6g" [expr {1e9 * ($tank_ready - $enable_time)}]]

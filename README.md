@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 2a61a5f, whose circuits and testbenches are those of this commit. That CI run took 36 minutes on 8 cores, with 243 minutes of single-thread testbench runs. Every figure is from the schematic with estimated wire loads and junction areas. No block is drawn yet, so no figure is extracted, and the real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`.
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 7c3ea25, whose circuits and testbenches are those of this commit. That CI run took 42 minutes on 8 cores, with 272 minutes of single-thread testbench runs, while `make crossings` ran beside it for its first 25 minutes. Every figure is from the schematic with estimated wire loads and junction areas. The core is not drawn yet, so no figure is extracted, and the real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst`.
 
 ### 2.1 Typical corner
 
@@ -48,27 +48,29 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 
 | Row | Limit | Figure at tt | Source | Testbench |
 | --- | --- | --- | --- | --- |
-| Lock, period error over 64 cycles, 902 / 915 / 928 MHz | at most 0.1% | 1.8e-7 / 6.9e-7 / 2.8e-5 % | schematic | wakeup |
+| Lock, period error over 64 cycles, 902 / 915 / 928 MHz | at most 0.1% | 7.9e-6 / 2.6e-5 / 3.9e-6 % | schematic | wakeup |
 | Cycle slips in the hold window | 0 | 0 at each carrier | schematic | wakeup |
-| Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1013 / 993 / 987 ns | schematic | wakeup |
+| Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1008 / 992 / 976 ns | schematic | wakeup |
 | Clock duty cycle into 50 fF, 902 / 915 / 928 MHz | 45 to 55% | 49.9 / 49.9 / 49.9 % | schematic | wakeup |
 | Active current, locked, 1.8 V | at most 2.4 mA | 1.93 mA | schematic | wakeup |
-| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | +0.10 / +0.62 % | schematic | calibration |
-| Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | +0.99 to +1.02 % | schematic | calibration |
-| Spread at the middle code before calibration, 902 / 928 MHz | reported | -0.94 / -3.71 % | schematic | calibration |
+| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | -0.03 / +0.29 % | schematic | calibration |
+| Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | +0.02 to +0.06 % | schematic | calibration |
+| Spread at the middle code before calibration, 902 / 928 MHz | reported | -1.08 / -3.86 % | schematic | calibration |
 | Lock range below and above the centre, codes for 902, 915, 928 MHz | at least 3% | 5.25% or more each side | schematic | lockrange |
-| Reference settled within 5% after enable | at most 300 ns | 41 ns | schematic | startup |
+| Reference settled within 5% after enable | at most 300 ns | 49 ns | schematic | startup |
 | Peak loop gain of the reference | at most -3 dB | -8.0 dB | schematic | stability |
 | Phase margin, carrier slicer / oscillator slicer | at least 45 deg | 87.5 / 85.0 deg | schematic | stability |
 | Sleep current at 70 C, entered from a running state | at most 2 uA | 0.017 uA | schematic | sleep |
-| Stretch: lock with a 100 mV carrier | at most 0.1% | 4.5e-5 % | schematic | wakeup |
-| Stretch: energy from enable to lock | at most 2 nJ | 2.50 nJ, unmet | schematic | wakeup |
+| Stretch: lock with a 100 mV carrier | at most 0.1% | 1.1e-6 % | schematic | wakeup |
+| Stretch: energy from enable to lock | at most 2 nJ | 2.45 nJ, unmet | schematic | wakeup |
 | Model wake-up against transistors, band sweep | within 15%, 0 channels failed | not built | model | model |
 | Logic bench, reset test, flow violations and slack | 0, 0, 0, 0 ns | not built | | logic, flow |
 | Own: prescaler count against slicer edges | 0 | 0 | schematic | prescaler |
-| Own: tank swing per side, code 0 / code 31 | 120 to 450 mV | 291 / 211 mV | schematic | core |
+| Own: tank swing per side, code 0 / code 31 | 120 to 450 mV | 290 / 212 mV | schematic | core |
 | Own: clk_out duty, free-running, code 0 / code 31 | 45 to 55% | 50.2 / 50.2 % | schematic | core |
-| Own: peak gate-source voltage of the cross pair | at most 2.0 V | 1.70 V | schematic | core |
+| Own: peak gate-source voltage of the cross pair | at most 2.0 V | 1.14 V | schematic | core |
+
+The lockrange testbench steps the carrier outward only to 5.25%, so 5.25% is its ceiling and not the edge of the lock range. A single sweep at tt found the first slip at +7.86% at the code for 915 MHz (design notes 5.11).
 
 ### 2.2 Every corner
 
@@ -76,25 +78,25 @@ The table below is `spec/table.md` as written by that sign-off run, copied uncha
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Locked period error, 64-cycle mean, band edges | at most 0.1 | 0.00028609 | % | ff fin=902e6 | 1.765e-07 | 0.00028609 | met on the schematic |
-| Locked period error, 64-cycle mean, 915 MHz | at most 0.1 | 6.8952e-07 | % | tt fin=915e6 | 6.8952e-07 | 6.8952e-07 | met on the schematic |
+| Locked period error, 64-cycle mean, band edges | at most 0.1 | 0.00046033 | % | ff fin=928e6 | 3.9e-06 | 0.00046033 | met on the schematic |
+| Locked period error, 64-cycle mean, 915 MHz | at most 0.1 | 2.5606e-05 | % | tt fin=915e6 | 2.5606e-05 | 2.5606e-05 | met on the schematic |
 | Cycle slips after lock, band edges | at most 0 | 0 |  | tt fin=902e6 | 0 | 0 | met on the schematic |
 | Cycle slips after lock, 915 MHz | at most 0 | 0 |  | tt fin=915e6 | 0 | 0 | met on the schematic |
-| Wake-up time, enable to lock, band edges | at most 1500 | 1013.5 | ns | tt fin=902e6 | 976.86 | 1013.5 | met on the schematic |
-| Wake-up time, enable to lock, 915 MHz | at most 1500 | 993.24 | ns | tt fin=915e6 | 993.24 | 993.24 | met on the schematic |
-| Clock duty cycle into 50 fF, band edges | at least 45, at most 55 | 49.47 | % | ff fin=902e6 | 49.47 | 50.224 | met on the schematic |
-| Clock duty cycle into 50 fF, 915 MHz | at least 45, at most 55 | 49.925 | % | tt fin=915e6 | 49.925 | 49.925 | met on the schematic |
-| Supply current while locked, 1.8 V | at most 2.4 | 1.9346 | mA | tt fin=915e6 | 1.9346 | 1.9346 | met on the schematic |
-| Locked period error with a 100 mV carrier | at most 0.1 | 4.4864e-05 | % | tt fin=915e6 vin=0.1 | 4.4864e-05 | 4.4864e-05 | met on the schematic (stretch) |
-| Supply energy from enable to lock, 1.8 V | at most 2 | 2.4989 | nJ | tt fin=915e6 | 2.4989 | 2.4989 | missed on the schematic (stretch) |
-| Free-running error at the calibrated code, band edges | at least -2.5, at most 2.5 | 1.18 | % | ss fin=928e6 | 0.09999 | 1.18 | met on the schematic |
-| Free-running error at the calibrated code, mismatch | at least -2.5, at most 2.5 | 1.021 | % | tt fin=915e6 sample 4 | 0.9884 | 1.021 | met on the schematic |
-| Free-running error at the middle code before calibration | no limit | -0.9402 | % | tt fin=902e6 | -9.069 | 5.196 | measured on the schematic (stretch) |
+| Wake-up time, enable to lock, band edges | at most 1500 | 1031.3 | ns | ss fin=902e6 | 973.84 | 1031.3 | met on the schematic |
+| Wake-up time, enable to lock, 915 MHz | at most 1500 | 992.24 | ns | tt fin=915e6 | 992.24 | 992.24 | met on the schematic |
+| Clock duty cycle into 50 fF, band edges | at least 45, at most 55 | 49.45 | % | ff fin=902e6 | 49.45 | 50.04 | met on the schematic |
+| Clock duty cycle into 50 fF, 915 MHz | at least 45, at most 55 | 49.878 | % | tt fin=915e6 | 49.878 | 49.878 | met on the schematic |
+| Supply current while locked, 1.8 V | at most 2.4 | 1.9339 | mA | tt fin=915e6 | 1.9339 | 1.9339 | met on the schematic |
+| Locked period error with a 100 mV carrier | at most 0.1 | 1.1069e-06 | % | tt fin=915e6 vin=0.1 | 1.1069e-06 | 1.1069e-06 | met on the schematic (stretch) |
+| Supply energy from enable to lock, 1.8 V | at most 2 | 2.4545 | nJ | tt fin=915e6 | 2.4545 | 2.4545 | missed on the schematic (stretch) |
+| Free-running error at the calibrated code, band edges | at least -2.5, at most 2.5 | 0.7348 | % | ss fin=902e6 | -0.03089 | 0.7348 | met on the schematic |
+| Free-running error at the calibrated code, mismatch | at least -2.5, at most 2.5 | 0.06008 | % | tt fin=915e6 sample 7 | 0.02436 | 0.06008 | met on the schematic |
+| Free-running error at the middle code before calibration | no limit | -1.082 | % | tt fin=902e6 | -9.555 | 5.444 | measured on the schematic (stretch) |
 | Lock range below the calibrated centre | at least 3 | 5.25 | % | tt | 5.25 | 5.25 | met on the schematic |
 | Lock range above the calibrated centre | at least 3 | 5.25 | % | tt | 5.25 | 5.25 | met on the schematic |
-| Supply current asleep, 70 C | at most 2 | 0.045592 | uA | ff temp=70 | 0.013244 | 0.045592 | met on the schematic |
-| Reference settled within 5% after enable | at most 300 | 50.108 | ns | ss | 35.116 | 50.108 | met on the schematic |
-| Peak loop gain of the reference's self-biased loop | at most -3 | -7.9906 | dB | ff | -8.0442 | -7.9906 | met on the schematic |
+| Supply current asleep, 70 C | at most 2 | 0.042142 | uA | ff temp=70 | 0.014906 | 0.042142 | met on the schematic |
+| Reference settled within 5% after enable | at most 300 | 65.308 | ns | ss | 36.812 | 65.308 | met on the schematic |
+| Peak loop gain of the reference's self-biased loop | at most -3 | -7.9917 | dB | ff | -8.0442 | -7.9917 | met on the schematic |
 | Phase margin of the carrier slicer's feedback loop | at least 45 | 82.239 | deg | ss | 82.239 | 92.193 | met on the schematic |
 | Phase margin of the oscillator slicer's feedback loop | at least 45 | 79.789 | deg | ss | 79.789 | 89.991 | met on the schematic |
 | Model wake-up time against the transistors at 915 MHz | at least -15, at most 15 |  | % |  |  |  | not measured |
@@ -105,15 +107,15 @@ The table below is `spec/table.md` as written by that sign-off run, copied uncha
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst difference between the gated count N and the slicer edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Tank swing of the p side at code 0, free-running | at least 120, at most 450 | 382.21 | mV | ff | 231.8 | 382.21 | met on the schematic |
-| Tank swing of the n side at code 0, free-running | at least 120, at most 450 | 377.69 | mV | ff | 231.7 | 377.69 | met on the schematic |
-| Tank swing of the p side at code 31, free-running | at least 120, at most 450 | 146.97 | mV | ss | 146.97 | 311.15 | met on the schematic |
-| Tank swing of the n side at code 31, free-running | at least 120, at most 450 | 146.56 | mV | ss | 146.56 | 308.81 | met on the schematic |
-| Clock duty cycle into 50 fF at code 0, free-running | at least 45, at most 55 | 50.579 | % | ss | 49.871 | 50.579 | met on the schematic |
-| Clock duty cycle into 50 fF at code 31, free-running | at least 45, at most 55 | 51.127 | % | ss | 49.812 | 51.127 | met on the schematic |
-| Peak gate-source voltage of the cross-coupled pair, start-up included | at most 2 | 1.8322 | V | ff | 1.3726 | 1.8322 | met on the schematic |
+| Tank swing of the p side at code 0, free-running | at least 120, at most 450 | 382.68 | mV | ff | 230.22 | 382.68 | met on the schematic |
+| Tank swing of the n side at code 0, free-running | at least 120, at most 450 | 376.75 | mV | ff | 229.31 | 376.75 | met on the schematic |
+| Tank swing of the p side at code 31, free-running | at least 120, at most 450 | 144.95 | mV | ss | 144.95 | 316.69 | met on the schematic |
+| Tank swing of the n side at code 31, free-running | at least 120, at most 450 | 144.51 | mV | ss | 144.51 | 314.14 | met on the schematic |
+| Clock duty cycle into 50 fF at code 0, free-running | at least 45, at most 55 | 50.546 | % | ss | 49.869 | 50.546 | met on the schematic |
+| Clock duty cycle into 50 fF at code 31, free-running | at least 45, at most 55 | 51.13 | % | ss | 49.778 | 51.13 | met on the schematic |
+| Peak gate-source voltage of the cross-coupled pair, start-up included | at most 2 | 1.2023 | V | ff | 1.073 | 1.2023 | met on the schematic |
 
-The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from the waveforms of that sign-off run (`make wakeup` draws the same plot from a fresh run). The tank starts within about 10 ns of the enable edge, the logic runs one short oscillator check and five windows of 128 carrier cycles, and injection turns on at 993 ns.
+The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from the waveforms of that sign-off run (`make wakeup` draws the same plot from a fresh run). The tank starts within about 10 ns of the enable edge, the logic runs one short oscillator check and five windows of 128 carrier cycles, and injection turns on at 992 ns.
 
 ![Wake-up at tt and 915 MHz](doc/wakeup_tt_915.png)
 
