@@ -12,8 +12,8 @@ XS bit_p code bit_n vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.15 ad=1.812 as=1.812 
 .subckt saulock_bank vdd vss tank_p tank_n code4 code3 code2 code1 code0
 
 * fixed part, two plates facing opposite ways for symmetry
-XF1 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13   $ 1.06 pF across, sets 1034 MHz at code 0
-XF2 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13   $ matches XF1
+XF1 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35   $ 0.85 pF across with XF2, centres the band in the extracted bank
+XF2 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35   $ matches XF1
 
 * The dc devices are one set a bit, not a unit. Each pull-up is a loss
 * in series with its plate, and 31 of them would halve the swing at code 0.

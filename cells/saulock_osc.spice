@@ -5,8 +5,8 @@
 .subckt saulock_osc vdd vss tank_p tank_n rf iref_osc iref_inj osc_en inj_en
 
 * cross-coupled pair
-XM1 tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.22 pd=36.6 ps=44.1  $ gm 5 mS at 0.4 mA, twice the tank loss
-XM2 tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6 ad=4.79 as=5.74 pd=39.6 ps=47.7  $ 10% wider, designed start imbalance
+XM1 tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.35 pd=35.8 ps=35.8  $ gm 5 mS at 0.4 mA, twice the tank loss
+XM2 tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=22 ad=4.79 as=5.22 pd=39.38 ps=42.96  $ 10% wider, designed start imbalance
 
 * oscillator tail
 XM3 iref_osc iref_osc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror input, 20 uA
@@ -14,8 +14,8 @@ XM4 tail iref_osc vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=16 ad=10.4 as=11
 XM5 iref_osc osc_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail gate clamp in sleep
 
 * injection pair
-XM6 tank_p inj_p inj_tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.12 pd=61 ps=69.2 $ 70 mV overdrive at 0.28 mA
-XM7 tank_n inj_n inj_tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.12 pd=61 ps=69.2 $ matches XM6
+XM6 tank_p inj_p inj_tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.98 pd=55.8 ps=61.38 $ 70 mV overdrive at 0.28 mA
+XM7 tank_n inj_n inj_tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.25 pd=55.8 ps=55.8 $ matches XM6
 
 * injection tail and its switch
 XM8 iref_inj iref_inj vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror input, 20 uA

@@ -2,69 +2,21 @@
 # saulock_bank.tcl  drawn tuning bank: unit array and fixed plates
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 proc draw_saulock_bank {} {
-    set saved_units [units]
-    set saved_snap  [snap]
-    units internal
-    snap internal
+    set saved [draw::enter internal]
 
     # ------------------------------------------------------------------
     # Drawing helpers (um in, internal units out)
     # ------------------------------------------------------------------
 
-    set rect {{layer x0 y0 x1 y1} {
-        box values [expr {round($x0 * 200)}] [expr {round($y0 * 200)}] \
-                   [expr {round($x1 * 200)}] [expr {round($y1 * 200)}]
-        paint $layer
-    }}
     set via {{layer x0 y0 x1 y1} {
         box values [expr {round($x0 * 200) + 10}] [expr {round($y0 * 200) + 10}] \
                    [expr {round($x1 * 200) - 10}] [expr {round($y1 * 200) - 10}]
         paint $layer
     }}
-    set pin {{name index layer x0 y0 x1 y1} {
-        box values [expr {round($x0 * 200)}] [expr {round($y0 * 200)}] \
-                   [expr {round($x1 * 200)}] [expr {round($y1 * 200)}]
-        label $name center $layer
-        port make $index
-    }}
-    # A cell already in memory or on disk is loaded and emptied, because
-    # the caller's own top cell may hold it and then it can't be deleted.
-    set fresh {{name} {
-        load $name
-        foreach instance [cellname list childinst $name] {
-            select cell $instance
-            delete
-        }
-        box values -1000000 -1000000 1000000 1000000
-        erase *
-        erase labels
-        select clear
-    }}
 
-    # Every generated device has a bounding box centred on its own origin,
-    # so a device is placed anywhere, flipped in place and then moved until
-    # that centre lands on (x, y).
-    set device {{generator instance x y flip args} {
-        box values 0 0 0 0
-        if {[string match sky130::* $generator]} {
-            magic::gencell $generator $instance {*}$args
-        } else {
-            getcell $generator
-            identify $instance
-        }
-        select cell $instance
-        if {$flip} {
-            sideways
-        }
-        lassign [box values] llx lly urx ury
-        set dx [expr {round($x * 200) - ($llx + $urx) / 2}]
-        set dy [expr {round($y * 200) - ($lly + $ury) / 2}]
-        if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
-        if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
-        select clear
-        return [instance list celldef $instance]
-    }}
     set place {{cell instance x y flip} {
         box values [expr {round($x * 200)}] [expr {round($y * 200)}] \
                    [expr {round($x * 200)}] [expr {round($y * 200)}]
@@ -96,17 +48,17 @@ proc draw_saulock_bank {} {
     # saulock_bank_unit
     # ------------------------------------------------------------------
 
-    apply $fresh saulock_bank_unit
+    draw::fresh saulock_bank_unit
 
     # switch and plates
-    set switch_cell [apply $device sky130::sky130_fd_pr__nfet_01v8 XS \
+    set switch_cell [draw::device sky130::sky130_fd_pr__nfet_01v8 XS \
         $xc $switch_y 0 w 6.25 l 0.15 nf 1 guard 1 viagt 100]
-    set unit_cap_cell [apply $device sky130::sky130_fd_pr__cap_mim_m3_1 XCP \
+    set unit_cap_cell [draw::device sky130::sky130_fd_pr__cap_mim_m3_1 XCP \
         [expr {$xc - $cap_offset}] $cap_y 1 w 4.95 l 4.95]
-    apply $device $unit_cap_cell XCN [expr {$xc + $cap_offset}] $cap_y 0
+    draw::device $unit_cap_cell XCN [expr {$xc + $cap_offset}] $cap_y 0
 
     # vss rail over the guard ring contacts
-    apply $rect metal1 0 $rail_low $unit_width $unit_height
+    draw::rect metal1 0 $rail_low $unit_width $unit_height
 
     # bottom plates down to the switch
     foreach side {-1 1} {
@@ -115,25 +67,25 @@ proc draw_saulock_bank {} {
         set x0 [expr {min($near, $far)}]
         set x1 [expr {max($near, $far)}]
         set stripe [expr {$xc + $side * 0.2}]
-        apply $rect metal1 [expr {min($far, $stripe)}] 4.2 [expr {max($far, $stripe)}] 4.8
+        draw::rect metal1 [expr {min($far, $stripe)}] 4.2 [expr {max($far, $stripe)}] 4.8
         apply $via via1  $x0 4.2 $x1 4.8
-        apply $rect metal2 $x0 4.2 $x1 6.0
+        draw::rect metal2 $x0 4.2 $x1 6.0
         apply $via via2   $x0 5.3 $x1 5.9
         set plate [expr {$xc + $side * 2.05}]
-        apply $rect metal3 [expr {min($plate, $near)}] 5.2 [expr {max($plate, $near)}] 6.0
+        draw::rect metal3 [expr {min($plate, $near)}] 5.2 [expr {max($plate, $near)}] 6.0
     }
 
     # code stub below the lower gate contact, upper contact grown to area
-    apply $rect metal1 [expr {$xc - 0.145}] 0.35 [expr {$xc + 0.145}] 0.9
-    apply $rect metal1 [expr {$xc - 0.4}] 7.46 [expr {$xc + 0.4}] 7.69
+    draw::rect metal1 [expr {$xc - 0.145}] 0.35 [expr {$xc + 0.145}] 0.9
+    draw::rect metal1 [expr {$xc - 0.4}] 7.46 [expr {$xc + 0.4}] 7.69
 
     # ports
-    apply $pin vss    1 metal1 0.2 $rail_low 1.2 $unit_height
-    apply $pin tank_p 2 metal4 [expr {$xc - 5.2}] 5.0 [expr {$xc - 4.2}] 6.0
-    apply $pin tank_n 3 metal4 [expr {$xc + 4.2}] 5.0 [expr {$xc + 5.2}] 6.0
-    apply $pin bit_p  4 metal3 [expr {$xc - 2.05}] 5.2 [expr {$xc - 1.3}] 6.0
-    apply $pin bit_n  5 metal3 [expr {$xc + 1.3}] 5.2 [expr {$xc + 2.05}] 6.0
-    apply $pin code   6 metal1 [expr {$xc - 0.145}] 0.35 [expr {$xc + 0.145}] 0.6
+    draw::pin vss    1 metal1 0.2 $rail_low 1.2 $unit_height
+    draw::pin tank_p 2 metal4 [expr {$xc - 5.2}] 5.0 [expr {$xc - 4.2}] 6.0
+    draw::pin tank_n 3 metal4 [expr {$xc + 4.2}] 5.0 [expr {$xc + 5.2}] 6.0
+    draw::pin bit_p  4 metal3 [expr {$xc - 2.05}] 5.2 [expr {$xc - 1.3}] 6.0
+    draw::pin bit_n  5 metal3 [expr {$xc + 1.3}] 5.2 [expr {$xc + 2.05}] 6.0
+    draw::pin code   6 metal1 [expr {$xc - 0.145}] 0.35 [expr {$xc + 0.145}] 0.6
 
     property FIXED_BBOX "0 0 [expr {round($unit_width * 200)}] [expr {round($unit_height * 200)}]"
     save saulock_bank_unit
@@ -142,20 +94,20 @@ proc draw_saulock_bank {} {
     # saulock_bank_dummy, the unit with every terminal on vss
     # ------------------------------------------------------------------
 
-    apply $fresh saulock_bank_dummy
+    draw::fresh saulock_bank_dummy
     apply $place saulock_bank_unit XU 0 0 0
 
     # bottom plates and gate to the rail
     foreach side {-1 1} {
         set near [expr {$xc + $side * 1.3}]
         set far  [expr {$xc + $side * 1.9}]
-        apply $rect metal1 [expr {min($near, $far)}] 4.2 [expr {max($near, $far)}] $unit_height
+        draw::rect metal1 [expr {min($near, $far)}] 4.2 [expr {max($near, $far)}] $unit_height
     }
-    apply $rect metal1 [expr {$xc - 0.145}] 7.46 [expr {$xc + 0.145}] $rail_low
+    draw::rect metal1 [expr {$xc - 0.145}] 7.46 [expr {$xc + 0.145}] $rail_low
 
     # top plates to the bottom plate contacts
-    apply $rect metal4 [expr {$xc - 8.79}] 4.9 [expr {$xc - 6.9}] 6.1
-    apply $rect metal4 [expr {$xc + 6.9}] 4.9 [expr {$xc + 8.79}] 6.1
+    draw::rect metal4 [expr {$xc - 8.79}] 4.9 [expr {$xc - 6.9}] 6.1
+    draw::rect metal4 [expr {$xc + 6.9}] 4.9 [expr {$xc + 8.79}] 6.1
 
     property FIXED_BBOX "0 0 [expr {round($unit_width * 200)}] [expr {round($unit_height * 200)}]"
     save saulock_bank_dummy
@@ -216,7 +168,7 @@ proc draw_saulock_bank {} {
     # saulock_bank
     # ------------------------------------------------------------------
 
-    apply $fresh saulock_bank
+    draw::fresh saulock_bank
 
     # unit array in a ring of dummies
     set dummy_count 0
@@ -271,14 +223,14 @@ proc draw_saulock_bank {} {
             # drops from each unit, p on the side its XCP sits
             foreach member $members($row,$bit) {
                 lassign $member xm side
-                apply $rect metal1 [expr {$xm - 0.145}] $yc [expr {$xm + 0.145}] [expr {$base($row) + 0.9}]
-                apply $rect metal1 [expr {$xm - 0.2}] $yc [expr {$xm + 0.2}] $top_c
+                draw::rect metal1 [expr {$xm - 0.145}] $yc [expr {$xm + 0.145}] [expr {$base($row) + 0.9}]
+                draw::rect metal1 [expr {$xm - 0.2}] $yc [expr {$xm + 0.2}] $top_c
                 apply $via  via1   [expr {$xm - 0.2}] $yc [expr {$xm + 0.2}] $top_c
                 foreach net {p n} y0 [list $yp $yn] y1 [list $top_p $top_n] {
                     set sign [expr {$net eq "p" ? -$side : $side}]
                     set x0 [expr {$xm + min($sign * $drop_inner, $sign * $drop_outer)}]
                     set x1 [expr {$xm + max($sign * $drop_inner, $sign * $drop_outer)}]
-                    apply $rect metal3 $x0 $y0 $x1 [expr {$base($row) + 3.3}]
+                    draw::rect metal3 $x0 $y0 $x1 [expr {$base($row) + 3.3}]
                     apply $via  via2   $x0 $y0 $x1 $y1
                     if {$net eq "p"} {
                         set p_end [expr {max($p_end, $x1)}]
@@ -288,9 +240,9 @@ proc draw_saulock_bank {} {
                 }
             }
 
-            apply $rect metal2 $left_bus(code,$bit) $yc [expr {$right_bus(code,$bit) + 0.4}] $top_c
-            apply $rect metal2 $left_bus(bit,$bit) $yp $p_end $top_p
-            apply $rect metal2 $n_start $yn [expr {$right_bus(bit,$bit) + 0.4}] $top_n
+            draw::rect metal2 $left_bus(code,$bit) $yc [expr {$right_bus(code,$bit) + 0.4}] $top_c
+            draw::rect metal2 $left_bus(bit,$bit) $yp $p_end $top_p
+            draw::rect metal2 $n_start $yn [expr {$right_bus(bit,$bit) + 0.4}] $top_n
 
             foreach {kind y0 y1} [list code $yc $top_c bit $yp $top_p] {
                 apply $via via2 $left_bus($kind,$bit) $y0 [expr {$left_bus($kind,$bit) + 0.4}] $y1
@@ -336,40 +288,40 @@ proc draw_saulock_bank {} {
             set suffix [expr {$side eq "left" ? "P" : "N"}]
 
             if {$pull_up eq ""} {
-                set pull_up [apply $device sky130::sky130_fd_pr__pfet_01v8 XU$bit$suffix \
+                set pull_up [draw::device sky130::sky130_fd_pr__pfet_01v8 XU$bit$suffix \
                     $xp $y $flip w 0.42 l 0.15 nf 1 guard 1 viagr 100]
-                set pull_down [apply $device sky130::sky130_fd_pr__nfet_01v8 XD$bit$suffix \
+                set pull_down [draw::device sky130::sky130_fd_pr__nfet_01v8 XD$bit$suffix \
                     $xn $y $flip w 0.42 l 0.15 nf 1 guard 1 viagl 100]
             } else {
-                apply $device $pull_up   XU$bit$suffix $xp $y $flip
-                apply $device $pull_down XD$bit$suffix $xn $y $flip
+                draw::device $pull_up   XU$bit$suffix $xp $y $flip
+                draw::device $pull_down XD$bit$suffix $xn $y $flip
             }
 
             # pull-up source to its guard ring, pull-down source to the spine
             set a [expr {$xp - $sign * 0.905}]
             set b [expr {$xp - $sign * 0.105}]
-            apply $rect metal1 [expr {min($a, $b)}] [expr {$y - 0.21}] [expr {max($a, $b)}] [expr {$y + 0.21}]
+            draw::rect metal1 [expr {min($a, $b)}] [expr {$y - 0.21}] [expr {max($a, $b)}] [expr {$y + 0.21}]
             set a [expr {$xn + $sign * 0.105}]
             set b [expr {$origin + $sign * 16.0}]
-            apply $rect metal1 [expr {min($a, $b)}] [expr {$y - 0.21}] [expr {max($a, $b)}] [expr {$y + 0.21}]
+            draw::rect metal1 [expr {min($a, $b)}] [expr {$y - 0.21}] [expr {max($a, $b)}] [expr {$y + 0.21}]
 
             # drains and gates joined between the pair
             set a [expr {$xp + $sign * 0.105}]
             set b [expr {$xn - $sign * 0.105}]
-            apply $rect metal1 [expr {min($a, $b)}] [expr {$y - 0.21}] [expr {max($a, $b)}] [expr {$y + 0.21}]
+            draw::rect metal1 [expr {min($a, $b)}] [expr {$y - 0.21}] [expr {max($a, $b)}] [expr {$y + 0.21}]
             set a [expr {$xp - $sign * 0.145}]
             set b [expr {$xn + $sign * 0.145}]
-            apply $rect metal1 [expr {min($a, $b)}] [expr {$y + 0.415}] [expr {max($a, $b)}] [expr {$y + 0.6}]
+            draw::rect metal1 [expr {min($a, $b)}] [expr {$y + 0.415}] [expr {max($a, $b)}] [expr {$y + 0.6}]
             foreach x [list $xp $xn] {
-                apply $rect metal1 [expr {$x - 0.145}] [expr {$y - 0.8}] [expr {$x + 0.145}] [expr {$y - 0.415}]
+                draw::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.8}] [expr {$x + 0.145}] [expr {$y - 0.415}]
             }
             set a [expr {$origin + $sign * 3.2}]
             set b [expr {$origin + $sign * 3.8}]
             set pad0 [expr {min($a, $b)}]
             set pad1 [expr {max($a, $b)}]
-            apply $rect metal1 $pad0 [expr {$y - 0.7}] $pad1 [expr {$y + 0.21}]
+            draw::rect metal1 $pad0 [expr {$y - 0.7}] $pad1 [expr {$y + 0.21}]
             apply $via via1  $pad0 [expr {$y - 0.7}] $pad1 [expr {$y - 0.1}]
-            apply $rect metal1 $pad0 [expr {$y + 0.415}] $pad1 [expr {$y + 1.1}]
+            draw::rect metal1 $pad0 [expr {$y + 0.415}] $pad1 [expr {$y + 1.1}]
             apply $via via1  $pad0 [expr {$y + 0.5}] $pad1 [expr {$y + 1.1}]
 
             # wires to the buses
@@ -377,12 +329,12 @@ proc draw_saulock_bank {} {
                                        code [expr {$y + 0.5}] [expr {$y + 1.1}]] {
                 if {$side eq "left"} {
                     set bus $left_bus($kind,$bit)
-                    apply $rect metal2 $pad0 $y0 [expr {$bus + 0.4}] $y1
+                    draw::rect metal2 $pad0 $y0 [expr {$bus + 0.4}] $y1
                     set left_low($kind,$bit)  [expr {min($left_low($kind,$bit), $y0)}]
                     set left_high($kind,$bit) [expr {max($left_high($kind,$bit), $y1)}]
                 } else {
                     set bus $right_bus($kind,$bit)
-                    apply $rect metal2 $bus $y0 $pad1 $y1
+                    draw::rect metal2 $bus $y0 $pad1 $y1
                     set right_low($kind,$bit)  [expr {min($right_low($kind,$bit), $y0)}]
                     set right_high($kind,$bit) [expr {max($right_high($kind,$bit), $y1)}]
                 }
@@ -397,20 +349,20 @@ proc draw_saulock_bank {} {
 
     # vss spines, row rails and the bar under the array
     foreach {x0 x1} [list 15.0 16.0 [expr {$cell_width - 16.0}] [expr {$cell_width - 15.0}]] {
-        apply $rect metal1 $x0 1.8 $x1 $array_top
+        draw::rect metal1 $x0 1.8 $x1 $array_top
     }
     for {set row -1} {$row <= $rows} {incr row} {
         set y0 [expr {$base($row) + $rail_low}]
         set y1 [expr {$base($row) + $unit_height}]
-        apply $rect metal1 15.5 $y0 [expr {$array_x + 0.5}] $y1
-        apply $rect metal1 [expr {$cell_width - $array_x - 0.5}] $y0 [expr {$cell_width - 15.5}] $y1
+        draw::rect metal1 15.5 $y0 [expr {$array_x + 0.5}] $y1
+        draw::rect metal1 [expr {$cell_width - $array_x - 0.5}] $y0 [expr {$cell_width - 15.5}] $y1
     }
-    apply $rect metal1 15.0 1.8 [expr {$cell_width - 15.0}] 2.8
+    draw::rect metal1 15.0 1.8 [expr {$cell_width - 15.0}] 2.8
 
     # vdd rails and the bar along the bottom edge
-    apply $rect metal1 0 0 1.0 $top_pair
-    apply $rect metal1 [expr {$cell_width - 1.0}] 0 $cell_width $top_pair
-    apply $rect metal1 0 0 $cell_width 1.0
+    draw::rect metal1 0 0 1.0 $top_pair
+    draw::rect metal1 [expr {$cell_width - 1.0}] 0 $cell_width $top_pair
+    draw::rect metal1 0 0 $cell_width 1.0
 
     # ------------------------------------------------------------------
     # Buses and bottom pins
@@ -429,21 +381,21 @@ proc draw_saulock_bank {} {
         set bus $left_bus(code,$bit)
         set x $pin_x($bit)
         set left_low(code,$bit) $y0
-        apply $rect metal2 $bus $y0 [expr {$x + 0.2}] $y1
+        draw::rect metal2 $bus $y0 [expr {$x + 0.2}] $y1
         apply $via via2   $bus $y0 [expr {$bus + 0.4}] $y1
-        apply $rect metal3 [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] $y1
+        draw::rect metal3 [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] $y1
         apply $via via2   [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
         apply $via via2   [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] 0.7
-        apply $rect metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
+        draw::rect metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
     }
 
     # bus columns
     foreach bit {4 3 2 1 0} {
         foreach kind {bit code} {
             set x $left_bus($kind,$bit)
-            apply $rect metal3 $x $left_low($kind,$bit) [expr {$x + 0.4}] $left_high($kind,$bit)
+            draw::rect metal3 $x $left_low($kind,$bit) [expr {$x + 0.4}] $left_high($kind,$bit)
             set x $right_bus($kind,$bit)
-            apply $rect metal3 $x $right_low($kind,$bit) [expr {$x + 0.4}] $right_high($kind,$bit)
+            draw::rect metal3 $x $right_low($kind,$bit) [expr {$x + 0.4}] $right_high($kind,$bit)
         }
     }
 
@@ -455,8 +407,13 @@ proc draw_saulock_bank {} {
     set level_a  [expr {$array_top + 3.5}]
     set level_b  [expr {$level_a + $bus_height + 2.6}]
     set level_c  [expr {$level_b + $bus_height + 2.6}]
-    set fixed_y  [expr {$level_c + $bus_height + 0.4 + 8.265}]
-    set cell_top [expr {$fixed_y + 8.265 + 0.4}]
+    # fixed plates: side as in the schematic, inner edges 12.535 um
+    # either side of the centre, beside the tank stubs
+    set fixed_side   14.35
+    set fixed_half   [expr {$fixed_side / 2.0}]
+    set fixed_offset [expr {12.535 + $fixed_half}]
+    set fixed_y  [expr {$level_c + $bus_height + 0.4 + $fixed_half + 0.2}]
+    set cell_top [expr {$fixed_y + $fixed_half + 0.2 + 0.4}]
 
     # strips over the plates of each column
     set strips {}
@@ -482,15 +439,15 @@ proc draw_saulock_bank {} {
             # stay clear of the bit drops beside the switch.
             set a0 [expr {$sign > 0 ? $x0 + 0.6 : $x0}]
             set a1 [expr {$sign > 0 ? $x1 : $x1 - 0.6}]
-            apply $rect metal4 $a0 [expr {$base($first) + 3.245}] $a1 [expr {$base($blocked) + 2.5}]
+            draw::rect metal4 $a0 [expr {$base($first) + 3.245}] $a1 [expr {$base($blocked) + 2.5}]
             apply $via  via4   [expr {$a0 + 0.2}] [expr {$base($blocked) + 0.8}] [expr {$a1 - 0.2}] [expr {$base($blocked) + 2.3}]
 
             # The jumper narrows over the dummy plates to cut its
             # capacitance to vss.
-            apply $rect metal5 $a0 [expr {$base($blocked) + 0.6}] $a1 [expr {$base($blocked) + 2.6}]
-            apply $rect metal5 [expr {$mid - 1.0}] [expr {$base($blocked) + 2.6}] [expr {$mid + 1.0}] $array_top
-            apply $rect metal5 $x0 $array_top $x1 [expr {$array_top + 1.9}]
-            apply $rect metal4 $x0 [expr {$array_top + 0.1}] $x1 [expr {$array_top + 0.5}]
+            draw::rect metal5 $a0 [expr {$base($blocked) + 0.6}] $a1 [expr {$base($blocked) + 2.6}]
+            draw::rect metal5 [expr {$mid - 1.0}] [expr {$base($blocked) + 2.6}] [expr {$mid + 1.0}] $array_top
+            draw::rect metal5 $x0 $array_top $x1 [expr {$array_top + 1.9}]
+            draw::rect metal4 $x0 [expr {$array_top + 0.1}] $x1 [expr {$array_top + 0.5}]
             apply $via  via4   [expr {$x0 + 0.2}] [expr {$array_top + 0.3}] [expr {$x1 - 0.2}] [expr {$array_top + 1.7}]
         }
     }
@@ -534,19 +491,19 @@ proc draw_saulock_bank {} {
         set half [expr {$x1 < $centre_x ? "left" : "right"}]
         set low [expr {$array_top + 0.5}]
         if {($net eq "p") == ($half eq "left")} {
-            apply $rect metal4 $x0 $low $x1 [expr {$level_a + $bus_height}]
+            draw::rect metal4 $x0 $low $x1 [expr {$level_a + $bus_height}]
             apply $via  via4   [expr {$x0 + 0.2}] [expr {$level_a + 0.3}] [expr {$x1 - 0.2}] [expr {$level_a + 1.7}]
             continue
         }
         lassign [set bus_a_$half] a0 a1
         set mid [expr {($x0 + $x1) / 2.0}]
         if {$x1 > $a0 && $x0 < $a1} {
-            apply $rect metal4 $x0 $low $x1 [expr {$level_a - 0.6}]
-            apply $rect metal4 [expr {$mid - 1.0}] [expr {$level_a - 0.6}] [expr {$mid + 1.0}] \
+            draw::rect metal4 $x0 $low $x1 [expr {$level_a - 0.6}]
+            draw::rect metal4 [expr {$mid - 1.0}] [expr {$level_a - 0.6}] [expr {$mid + 1.0}] \
                                [expr {$level_a + $bus_height + 0.6}]
             set low [expr {$level_a + $bus_height + 0.6}]
         }
-        apply $rect metal4 $x0 $low $x1 [expr {$level_b + $bus_height}]
+        draw::rect metal4 $x0 $low $x1 [expr {$level_b + $bus_height}]
         set v0 [expr {$x0 + 0.2}]
         set v1 [expr {$x1 - 0.2}]
         if {$half eq "left"} {
@@ -558,14 +515,14 @@ proc draw_saulock_bank {} {
     foreach {level bus} [list $level_a $bus_a_left $level_a $bus_a_right \
                               $level_b $bus_b_left $level_b $bus_b_right] {
         lassign $bus x0 x1
-        apply $rect metal5 $x0 $level $x1 [expr {$level + $bus_height}]
+        draw::rect metal5 $x0 $level $x1 [expr {$level + $bus_height}]
     }
 
     # The two nets must cross once near the centre. p reaches its stub
     # along B and n climbs to C over the p stub, and this crossing is the
     # only part of the tank routing without a mirror image.
-    apply $rect metal5 [expr {$centre_x - 16.0}] $level_b [expr {$centre_x - 14.0}] [expr {$level_c + $bus_height}]
-    apply $rect metal5 [expr {$centre_x - 16.0}] $level_c [expr {$centre_x + 12.0}] [expr {$level_c + $bus_height}]
+    draw::rect metal5 [expr {$centre_x - 16.0}] $level_b [expr {$centre_x - 14.0}] [expr {$level_c + $bus_height}]
+    draw::rect metal5 [expr {$centre_x - 16.0}] $level_c [expr {$centre_x + 12.0}] [expr {$level_c + $bus_height}]
 
     # pin stubs, necked where the other net passes over
     set stub_p0 [expr {$centre_x - 12.0}]
@@ -574,9 +531,9 @@ proc draw_saulock_bank {} {
     set stub_n1 [expr {$centre_x + 12.0}]
     foreach {x0 x1 neck} [list $stub_p0 $stub_p1 $level_c $stub_n0 $stub_n1 $level_b] {
         set mid [expr {($x0 + $x1) / 2.0}]
-        apply $rect metal4 $x0 $level_a $x1 [expr {$neck - 0.6}]
-        apply $rect metal4 [expr {$mid - 1.0}] [expr {$neck - 0.6}] [expr {$mid + 1.0}] [expr {$neck + $bus_height + 0.6}]
-        apply $rect metal4 $x0 [expr {$neck + $bus_height + 0.6}] $x1 $cell_top
+        draw::rect metal4 $x0 $level_a $x1 [expr {$neck - 0.6}]
+        draw::rect metal4 [expr {$mid - 1.0}] [expr {$neck - 0.6}] [expr {$mid + 1.0}] [expr {$neck + $bus_height + 0.6}]
+        draw::rect metal4 $x0 [expr {$neck + $bus_height + 0.6}] $x1 $cell_top
     }
     apply $via via4 [expr {$stub_p0 + 0.2}] [expr {$level_b + 0.3}] [expr {$stub_p1 - 0.2}] [expr {$level_b + 1.7}]
     apply $via via4 [expr {$stub_n0 + 0.2}] [expr {$level_c + 0.3}] [expr {$stub_n1 - 0.2}] [expr {$level_c + 1.7}]
@@ -585,39 +542,41 @@ proc draw_saulock_bank {} {
     # Fixed plates beside the stubs
     # ------------------------------------------------------------------
 
-    set fixed_cell [apply $device sky130::sky130_fd_pr__cap_mim_m3_1 XF1 \
-        [expr {$centre_x - 20.6}] $fixed_y 1 w 16.13 l 16.13]
-    apply $device $fixed_cell XF2 [expr {$centre_x + 20.6}] $fixed_y 0
+    set fixed_cell [draw::device sky130::sky130_fd_pr__cap_mim_m3_1 XF1 \
+        [expr {$centre_x - $fixed_offset}] $fixed_y 1 w $fixed_side l $fixed_side]
+    draw::device $fixed_cell XF2 [expr {$centre_x + $fixed_offset}] $fixed_y 0
 
     # top plates onto the stubs, bottom plates down to the B groups below
-    apply $rect metal4 [expr {$stub_p0 - 0.3}] [expr {$fixed_y - 7.0}] [expr {$stub_p0 + 0.1}] [expr {$fixed_y + 7.0}]
-    apply $rect metal4 [expr {$stub_n1 - 0.1}] [expr {$fixed_y - 7.0}] [expr {$stub_n1 + 0.3}] [expr {$fixed_y + 7.0}]
-    apply $rect metal4 [expr {$centre_x - 29.575}] [expr {$level_b + 1.0}] \
-                       [expr {$centre_x - 29.095}] [expr {$fixed_y - 8.0}]
-    apply $rect metal4 [expr {$centre_x + 29.095}] [expr {$level_b + 1.0}] \
-                       [expr {$centre_x + 29.575}] [expr {$fixed_y - 8.0}]
+    # from the contact column 0.67 um outside each plate
+    set reach [expr {$fixed_half - 1.065}]
+    set strap [expr {$fixed_offset + $fixed_half + 0.67}]
+    draw::rect metal4 [expr {$stub_p0 - 0.3}] [expr {$fixed_y - $reach}] [expr {$stub_p0 + 0.1}] [expr {$fixed_y + $reach}]
+    draw::rect metal4 [expr {$stub_n1 - 0.1}] [expr {$fixed_y - $reach}] [expr {$stub_n1 + 0.3}] [expr {$fixed_y + $reach}]
+    draw::rect metal4 [expr {$centre_x - $strap - 0.24}] [expr {$level_b + 1.0}] \
+                       [expr {$centre_x - $strap + 0.24}] [expr {$fixed_y - $fixed_half + 0.065}]
+    draw::rect metal4 [expr {$centre_x + $strap - 0.24}] [expr {$level_b + 1.0}] \
+                       [expr {$centre_x + $strap + 0.24}] [expr {$fixed_y - $fixed_half + 0.065}]
 
     # ------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------
 
-    apply $rect metal2 [expr {$centre_x + 3.5}] 0 [expr {$centre_x + 4.5}] 1.0
-    apply $pin vdd    1 metal2 [expr {$centre_x + 3.5}] 0 [expr {$centre_x + 4.5}] 1.0
+    draw::rect metal2 [expr {$centre_x + 3.5}] 0 [expr {$centre_x + 4.5}] 1.0
+    draw::pin vdd    1 metal2 [expr {$centre_x + 3.5}] 0 [expr {$centre_x + 4.5}] 1.0
     apply $via via1 [expr {$centre_x + 3.5}] 0.2 [expr {$centre_x + 4.5}] 0.8
-    apply $rect metal2 [expr {$centre_x - 4.5}] 0 [expr {$centre_x - 3.5}] 2.8
+    draw::rect metal2 [expr {$centre_x - 4.5}] 0 [expr {$centre_x - 3.5}] 2.8
     apply $via via1 [expr {$centre_x - 4.5}] 1.9 [expr {$centre_x - 3.5}] 2.7
-    apply $pin vss    2 metal2 [expr {$centre_x - 4.5}] 0 [expr {$centre_x - 3.5}] 1.0
-    apply $pin tank_p 3 metal4 $stub_p0 [expr {$cell_top - 1.0}] $stub_p1 $cell_top
-    apply $pin tank_n 4 metal4 $stub_n0 [expr {$cell_top - 1.0}] $stub_n1 $cell_top
+    draw::pin vss    2 metal2 [expr {$centre_x - 4.5}] 0 [expr {$centre_x - 3.5}] 1.0
+    draw::pin tank_p 3 metal4 $stub_p0 [expr {$cell_top - 1.0}] $stub_p1 $cell_top
+    draw::pin tank_n 4 metal4 $stub_n0 [expr {$cell_top - 1.0}] $stub_n1 $cell_top
     set index 5
     foreach bit {4 3 2 1 0} {
-        apply $pin code$bit $index metal2 [expr {$pin_x($bit) - 0.5}] 0 [expr {$pin_x($bit) + 0.5}] 1.0
+        draw::pin code$bit $index metal2 [expr {$pin_x($bit) - 0.5}] 0 [expr {$pin_x($bit) + 0.5}] 1.0
         incr index
     }
 
     save saulock_bank
     writeall force $switch_cell $unit_cap_cell $pull_up $pull_down $fixed_cell
 
-    units $saved_units
-    snap $saved_snap
+    draw::leave $saved
 }

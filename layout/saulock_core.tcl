@@ -6,6 +6,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc saulock_core.tcl
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here draw.tcl]
 source [file join $here saulock_bank.tcl]
 source [file join $here saulock_osc.tcl]
 source [file join $here saulock_slicer.tcl]
@@ -25,16 +26,11 @@ proc um {value} {
     return [format %.3fum $value]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # A wire of width w along a straight run from x1 y1 to x2 y2.
 proc wire {layer w x1 y1 x2 y2} {
     set half [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+    draw::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
@@ -55,7 +51,7 @@ proc via {kind x y {w 0} {h 0}} {
     set h [expr {max($h, $cut)}]
     foreach layer [list $lower $upper] pad [list $lower_pad $upper_pad] {
         set margin [expr {($pad - $cut) / 2.0}]
-        rect $layer [expr {$x - $w / 2 - $margin}] [expr {$y - $h / 2 - $margin}] \
+        draw::rect $layer [expr {$x - $w / 2 - $margin}] [expr {$y - $h / 2 - $margin}] \
             [expr {$x + $w / 2 + $margin}] [expr {$y + $h / 2 + $margin}]
     }
     lappend cuts [list $kind [expr {$x - $w / 2}] [expr {$y - $h / 2}] \
@@ -200,10 +196,10 @@ foreach {net offset} [list vdd 0.0 vss [expr {$ring + $space}]] {
     set x2 [expr {$right + $offset + $ring}]
     set y1 [expr {$bottom - $offset - $ring}]
     set y2 [expr {$upper + $offset + $ring}]
-    rect metal3 $x1 $y1 [expr {$x1 + $ring}] $y2
-    rect metal3 [expr {$x2 - $ring}] $y1 $x2 $y2
-    rect metal3 $x1 $y1 $x2 [expr {$y1 + $ring}]
-    rect metal3 $x1 [expr {$y2 - $ring}] $x2 $y2
+    draw::rect metal3 $x1 $y1 [expr {$x1 + $ring}] $y2
+    draw::rect metal3 [expr {$x2 - $ring}] $y1 $x2 $y2
+    draw::rect metal3 $x1 $y1 $x2 [expr {$y1 + $ring}]
+    draw::rect metal3 $x1 [expr {$y2 - $ring}] $x2 $y2
     dict set rings $net [list $x1 $y1 $x2 $y2]
 }
 
@@ -323,7 +319,7 @@ foreach {net index} {vdd 0 vss 1} {
 
 foreach cut $cuts {
     lassign $cut kind x1 y1 x2 y2
-    rect $kind $x1 $y1 $x2 $y2
+    draw::rect $kind $x1 $y1 $x2 $y2
 }
 
 select top cell

@@ -2,8 +2,10 @@
 # saulock_slicer.tcl  drawn oscillator slicer: coupling, chain and clamps
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 proc draw_saulock_slicer {} {
-    set units_before [units]
+    set units_before [lindex [units] 0]
     units microns
 
     # The cell is created in memory rather than loaded, so that a stale
@@ -23,15 +25,6 @@ proc draw_saulock_slicer {} {
     # ------------------------------------------------------------------
 
     set number {{value} { format %.3f $value }}
-
-    set rect {{layer x1 y1 x2 y2} {
-        set left   [format %.3f [expr {min($x1, $x2)}]]
-        set right  [format %.3f [expr {max($x1, $x2)}]]
-        set bottom [format %.3f [expr {min($y1, $y2)}]]
-        set top    [format %.3f [expr {max($y1, $y2)}]]
-        box ${left}um ${bottom}um ${right}um ${top}um
-        paint $layer
-    }}
 
     # Vias are only collected here and painted at the end, because a
     # wire or pad painted over a cut replaces it.
@@ -142,7 +135,7 @@ proc draw_saulock_slicer {} {
                 [list w $width l $length topc 1 botc 0 viagb 100]
             set drain_y($name) $drain_p
             set gate_low($name) [expr {$ring_p + $width + 0.765}]
-            apply $rect metal1 [expr {$source_x - 0.115}] [expr {$ring_p + 0.1}] \
+            draw::rect metal1 [expr {$source_x - 0.115}] [expr {$ring_p + 0.1}] \
                 [expr {$source_x + 0.115}] [expr {$ring_p + 0.6}]
         } else {
             set y [expr {$ring_n - $width / 2.0 - 0.715}]
@@ -151,7 +144,7 @@ proc draw_saulock_slicer {} {
             set drain_y($name) [expr {$ring_n - 0.56 - $width / 2.0}]
             set gate_high($name) [expr {$ring_n - $width - 0.72}]
             if {$name ni {mn1 mn2}} {
-                apply $rect metal1 [expr {$source_x - 0.115}] [expr {$ring_n - 0.6}] \
+                draw::rect metal1 [expr {$source_x - 0.115}] [expr {$ring_n - 0.6}] \
                     [expr {$source_x + 0.115}] [expr {$ring_n - 0.1}]
             }
         }
@@ -161,7 +154,7 @@ proc draw_saulock_slicer {} {
     }
 
     # one nwell for the whole pfet row
-    apply $rect nwell [expr {$column(a) - 1.48}] [expr {$ring_p - 0.18}] \
+    draw::rect nwell [expr {$column(a) - 1.48}] [expr {$ring_p - 0.18}] \
         [expr {$column(6) + 1.07}] [expr {$ring_p + 4.08 + 0.18}]
 
     # ------------------------------------------------------------------
@@ -184,31 +177,31 @@ proc draw_saulock_slicer {} {
     set leg4        [expr {$resistor_y - 1.245}]
 
     # leg links
-    apply $rect metal1 $pad_left [expr {$resistor_y - 0.54}] $pad_inner [expr {$resistor_y + 0.54}]
-    apply $rect metal1 $link_left [expr {$resistor_y + 0.29}] $link_right [expr {$resistor_y + 1.37}]
-    apply $rect metal1 $link_left [expr {$resistor_y - 1.37}] $link_right [expr {$resistor_y - 0.29}]
+    draw::rect metal1 $pad_left [expr {$resistor_y - 0.54}] $pad_inner [expr {$resistor_y + 0.54}]
+    draw::rect metal1 $link_left [expr {$resistor_y + 0.29}] $link_right [expr {$resistor_y + 1.37}]
+    draw::rect metal1 $link_left [expr {$resistor_y - 1.37}] $link_right [expr {$resistor_y - 0.29}]
 
     # ------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------
 
     # vdd rail
-    apply $rect metal1 [expr {$column(a) - 1.19}] [expr {$ring_p - 0.33}] \
+    draw::rect metal1 [expr {$column(a) - 1.19}] [expr {$ring_p - 0.33}] \
         [expr {$column(6) + 0.78}] [expr {$ring_p + 0.2}]
 
     # vss rail, shared with the resistor guard ring
-    apply $rect metal1 [expr {$column(a) - 0.765}] [expr {$ring_n - 0.2}] \
+    draw::rect metal1 [expr {$column(a) - 0.765}] [expr {$ring_n - 0.2}] \
         [expr {$resistor_x + 8.87}] [expr {$ring_n + 0.6}]
 
     # vss strap down to the pin
-    apply $rect metal3 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] [expr {$ring_n + 0.4}]
+    draw::rect metal3 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] [expr {$ring_n + 0.4}]
     apply $via via1 $vss_x [expr {$ring_n + 0.2}]
     apply $via via2 $vss_x [expr {$ring_n + 0.2}]
-    apply $rect metal2 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] 0.45
+    draw::rect metal2 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] 0.45
     apply $via via2 $vss_x 0.24
 
     # vdd pin
-    apply $rect metal2 [expr {$vdd_x - 0.2}] 0 [expr {$vdd_x + 0.2}] 0.7
+    draw::rect metal2 [expr {$vdd_x - 0.2}] 0 [expr {$vdd_x + 0.2}] 0.7
     apply $via via1 $vdd_x 0.535
 
     # ------------------------------------------------------------------
@@ -216,29 +209,29 @@ proc draw_saulock_slicer {} {
     # ------------------------------------------------------------------
 
     # in, from the left edge up to the top plate
-    apply $rect metal2 0 [expr {$cap_y - 0.2}] 0.74 [expr {$cap_y + 0.2}]
-    apply $rect metal3 0.2 [expr {$cap_y - 0.4}] 0.9 [expr {$cap_y + 0.4}]
-    apply $rect metal4 0.3 [expr {$cap_y - 0.3}] 2.6 [expr {$cap_y + 0.3}]
+    draw::rect metal2 0 [expr {$cap_y - 0.2}] 0.74 [expr {$cap_y + 0.2}]
+    draw::rect metal3 0.2 [expr {$cap_y - 0.4}] 0.9 [expr {$cap_y + 0.4}]
+    draw::rect metal4 0.3 [expr {$cap_y - 0.3}] 2.6 [expr {$cap_y + 0.3}]
     apply $via via2 0.54 [expr {$cap_y - 0.2}]
     apply $via via3 0.55 [expr {$cap_y + 0.16}]
 
     # gate, from the bottom plate to the first stage
-    apply $rect metal3 [expr {$cap_x + 4.5}] [expr {$track_gate - 0.25}] \
+    draw::rect metal3 [expr {$cap_x + 4.5}] [expr {$track_gate - 0.25}] \
         12.0 [expr {$track_gate + 0.25}]
     apply $via via2 11.8 $track_gate
-    apply $rect metal2 11.8 [expr {$track_gate - 0.1}] $column(1) [expr {$track_gate + 0.1}]
+    draw::rect metal2 11.8 [expr {$track_gate - 0.1}] $column(1) [expr {$track_gate + 0.1}]
     apply $via via1 $column(1) $track_gate
 
     # gate clamp drain
-    apply $rect metal2 [expr {$drain_x(mc1) - 0.1}] $drain_p \
+    draw::rect metal2 [expr {$drain_x(mc1) - 0.1}] $drain_p \
         [expr {$drain_x(mc1) + 0.1}] $track_gate
 
     # gate riser to the outer leg, left of the leg ends
     set riser [expr {$resistor_x - 8.550}]
     set landing [expr {$leg1 + 0.2}]
-    apply $rect metal2 [expr {$riser - 0.1}] $track_gate [expr {$riser + 0.1}] $landing
-    apply $rect metal2 $riser [expr {$landing - 0.1}] [expr {$pad_left + 0.16}] [expr {$landing + 0.1}]
-    apply $rect metal1 $pad_left $leg1 [expr {$pad_left + 0.32}] [expr {$landing + 0.16}]
+    draw::rect metal2 [expr {$riser - 0.1}] $track_gate [expr {$riser + 0.1}] $landing
+    draw::rect metal2 $riser [expr {$landing - 0.1}] [expr {$pad_left + 0.16}] [expr {$landing + 0.1}]
+    draw::rect metal1 $pad_left $leg1 [expr {$pad_left + 0.32}] [expr {$landing + 0.16}]
     apply $via via1 [expr {$pad_left + 0.16}] $landing
 
     # ------------------------------------------------------------------
@@ -248,7 +241,7 @@ proc draw_saulock_slicer {} {
     # gate lines across the channel
     foreach {p n} {mp1 mn1 mp2 mn2 mp3 mn3 mp4 mn4 mp5a mn5a mp5b mn5b} {
         set x $gate_x($p)
-        apply $rect metal1 [expr {$x - 0.13}] $gate_low($p) [expr {$x + 0.13}] $gate_high($n)
+        draw::rect metal1 [expr {$x - 0.13}] $gate_low($p) [expr {$x + 0.13}] $gate_high($n)
     }
 
     # Drain lines run in the gap between guard rings, about 1 um from
@@ -256,48 +249,48 @@ proc draw_saulock_slicer {} {
     foreach {p n} {mp1 mn1 mp2 mn2 mp3 mn3 mp4 mn4 mp5a mn5a mp5b mn5b} {
         set x [expr {$gate_x($p) + 1.175}]
         set line($p) $x
-        apply $rect metal2 [expr {$x - 0.1}] $drain_y($p) [expr {$x + 0.1}] $drain_y($n)
-        apply $rect metal2 $drain_x($p) [expr {$drain_y($p) - 0.16}] \
+        draw::rect metal2 [expr {$x - 0.1}] $drain_y($p) [expr {$x + 0.1}] $drain_y($n)
+        draw::rect metal2 $drain_x($p) [expr {$drain_y($p) - 0.16}] \
             [expr {$x + 0.1}] [expr {$drain_y($p) + 0.16}]
-        apply $rect metal2 $drain_x($n) [expr {$drain_y($n) - 0.16}] \
+        draw::rect metal2 $drain_x($n) [expr {$drain_y($n) - 0.16}] \
             [expr {$x + 0.1}] [expr {$drain_y($n) + 0.16}]
     }
 
     # stage jogs to the next gate
     foreach {from to} {mp1 mp2 mp2 mp3 mp3 mp4 mp4 mp5a} {
-        apply $rect metal2 [expr {$line($from) - 0.1}] [expr {$track_gate - 0.1}] \
+        draw::rect metal2 [expr {$line($from) - 0.1}] [expr {$track_gate - 0.1}] \
             $gate_x($to) [expr {$track_gate + 0.1}]
         apply $via via1 $gate_x($to) $track_gate
     }
 
     # second output half shares the gate
-    apply $rect metal1 $gate_x(mp5a) [expr {$track_gate - 0.13}] \
+    draw::rect metal1 $gate_x(mp5a) [expr {$track_gate - 0.13}] \
         $gate_x(mp5b) [expr {$track_gate + 0.13}]
 
     # clamp drains onto stage1 and stage2
     foreach {stage clamp} {mp1 mc2 mp2 mc3} {
-        apply $rect metal2 $drain_x($stage) [expr {$drain_p - 0.1}] \
+        draw::rect metal2 $drain_x($stage) [expr {$drain_p - 0.1}] \
             $drain_x($clamp) [expr {$drain_p + 0.1}]
     }
 
     # footers
     foreach {foot stage} {mf1 mn1 mf2 mn2} {
-        apply $rect metal1 [expr {$gate_x($foot) + 0.105}] [expr {$ring_n - 1.0}] \
+        draw::rect metal1 [expr {$gate_x($foot) + 0.105}] [expr {$ring_n - 1.0}] \
             [expr {$gate_x($stage) - 0.105}] [expr {$ring_n - 0.77}]
     }
 
     # stage1 riser to the other outer leg
     set landing [expr {$leg4 - 0.2}]
-    apply $rect metal2 [expr {$line(mp1) - 0.1}] $drain_y(mn1) \
+    draw::rect metal2 [expr {$line(mp1) - 0.1}] $drain_y(mn1) \
         [expr {$line(mp1) + 0.1}] [expr {$landing + 0.16}]
-    apply $rect metal1 [expr {$line(mp1) - 0.16}] [expr {$landing - 0.16}] \
+    draw::rect metal1 [expr {$line(mp1) - 0.16}] [expr {$landing - 0.16}] \
         [expr {$line(mp1) + 0.16}] [expr {$leg4 + 0.125}]
     apply $via via1 $line(mp1) $landing
 
     # out, to the right edge
-    apply $rect metal2 [expr {$line(mp5a) - 0.1}] [expr {$track_out - 0.1}] \
+    draw::rect metal2 [expr {$line(mp5a) - 0.1}] [expr {$track_out - 0.1}] \
         $right_edge [expr {$track_out + 0.1}]
-    apply $rect metal2 [expr {$right_edge - 0.6}] [expr {$track_out - 0.2}] \
+    draw::rect metal2 [expr {$right_edge - 0.6}] [expr {$track_out - 0.2}] \
         $right_edge [expr {$track_out + 0.2}]
 
     # ------------------------------------------------------------------
@@ -305,15 +298,15 @@ proc draw_saulock_slicer {} {
     # ------------------------------------------------------------------
 
     # clamp gates to footer gates
-    apply $rect metal1 [expr {$column(a) - 0.13}] $gate_low(mc1) \
+    draw::rect metal1 [expr {$column(a) - 0.13}] $gate_low(mc1) \
         [expr {$column(a) + 0.13}] $gate_high(mf1)
-    apply $rect metal1 [expr {$column(b) - 0.13}] $gate_low(mc2) \
+    draw::rect metal1 [expr {$column(b) - 0.13}] $gate_low(mc2) \
         [expr {$column(b) + 0.13}] $gate_high(mf2)
-    apply $rect metal1 [expr {$column(c) - 0.13}] $gate_low(mc3) \
+    draw::rect metal1 [expr {$column(c) - 0.13}] $gate_low(mc3) \
         [expr {$column(c) + 0.13}] [expr {$track_en + 0.16}]
 
     # en line
-    apply $rect metal3 [expr {$column(a) - 0.2}] [expr {$track_en - 0.2}] \
+    draw::rect metal3 [expr {$column(a) - 0.2}] [expr {$track_en - 0.2}] \
         [expr {$column(c) + 0.2}] [expr {$track_en + 0.2}]
     foreach slot {a b c} {
         apply $via via1 $column($slot) $track_en
@@ -321,8 +314,8 @@ proc draw_saulock_slicer {} {
     }
 
     # en pin
-    apply $rect metal3 [expr {$en_x - 0.2}] 0 [expr {$en_x + 0.2}] $track_en
-    apply $rect metal2 [expr {$en_x - 0.2}] 0 [expr {$en_x + 0.2}] 0.45
+    draw::rect metal3 [expr {$en_x - 0.2}] 0 [expr {$en_x + 0.2}] $track_en
+    draw::rect metal2 [expr {$en_x - 0.2}] 0 [expr {$en_x + 0.2}] 0.45
     apply $via via2 $en_x 0.24
 
     # via pads, then cuts
