@@ -7,9 +7,9 @@ CONFIG  := signoff/saulock.toml
 RTL     := rtl/saulock_sar.sv
 BUILD   := build
 
-.PHONY: all logic gates layout layout-plot test crossings wakeup signoff clean
+.PHONY: all logic gates layout extracted layout-plot results test crossings wakeup signoff clean
 
-all: logic gates layout
+all: logic gates layout extracted
 
 # ----------------------------------------------------------------------
 # Logic
@@ -36,9 +36,9 @@ $(BUILD)/logic/saulock_logic_gates.spice: $(RTL) scripts/logic_synth.tcl scripts
 # ----------------------------------------------------------------------
 
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN  := saulock_bank saulock_slicer
+DRAWN  := saulock_bank saulock_osc saulock_slicer
 
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/saulock_core.gds
 
 # Each subcell is drawn alone in its own Magic session, because a second
 # GDS write in one session loses the poly resistor's implant layer.
@@ -48,9 +48,39 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw_cell.tcl
 	    || { tail -30 $*.log; exit 1; }
 	test -s $@
 
+# The core draws its three subcells again in its own session and writes
+# one GDS holding them all.
+$(BUILD)/layout/saulock_core.gds: layout/saulock_core.tcl $(DRAWN:%=layout/%.tcl)
+	mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/layout/saulock_core.tcl < /dev/null > saulock_core.log 2>&1 \
+	    || { tail -30 saulock_core.log; exit 1; }
+	test -s $@
+
+# The core's extracted netlist that every run simulates: Magic's C-only
+# extraction through signoff, with each set of parallel fingers merged
+# into one instance. The bank's units keep one switch each.
+extracted: $(BUILD)/layout/saulock_core_merged.spice
+
+$(BUILD)/layout/saulock_core_merged.spice: $(BUILD)/layout/saulock_core.gds scripts/merge_fingers.tcl layout/extract.toml \
+        $(wildcard cells/saulock_core.spice cells/saulock_osc.spice cells/saulock_bank.spice cells/saulock_slicer.spice)
+	$(SIGNOFF) extract layout/extract.toml saulock_core
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/saulock_core.spice $@ 'xbank_*'
+
 # The plot of the layout in doc/ is remade by hand after a layout change.
 layout-plot: layout
 	$(PYTHON_EXE) scripts/layout_plot.py $(BUILD)/layout/saulock_bank.gds doc/saulock_bank_layout.png
+	$(PYTHON_EXE) scripts/layout_plot.py $(BUILD)/layout/saulock_core.gds doc/saulock_core_layout.png
+
+# ----------------------------------------------------------------------
+# Results table of the last sign-off run, every row at every corner
+# ----------------------------------------------------------------------
+
+# RUN names the run in the table's first line, for example
+# make results RUN="the clean-clone CI run of commit abc1234".
+RUN ?= the last signoff run in build/
+results:
+	tclsh scripts/results_table.tcl $(CONFIG) $(BUILD)/signoff/saulock/spec "$(RUN)" > $(BUILD)/results.md
+	mv $(BUILD)/results.md doc/results.md
 
 # ----------------------------------------------------------------------
 # Tests and runs
@@ -67,13 +97,14 @@ test: logic gates
 	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n $(BUILD)/logic/saulock_sar_gates_tb.vvp
 
-# Each block's shortest testbench at the crossings of the ranges, the
-# whole circuit at the slow, cold crossing at both band edges, and the
-# second wake-up at tt. Not part of CI; the results go to doc/.
+# Each block's shortest testbench and the calibration at both band
+# edges at the crossings of the ranges, the whole circuit at the slow,
+# cold crossing at both band edges, and the second wake-up at tt. Not
+# part of CI; the results go to doc/.
 CROSSINGS := tests/crossings/saulock_crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_vdd ff_hot_high_rc
 
-crossings: logic layout
+crossings: logic layout extracted
 	mkdir -p $(BUILD)/crossings
 	status=0; \
 	for corner in $(CROSSING_CORNERS); do \
@@ -81,6 +112,11 @@ crossings: logic layout
 	        $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --out $(BUILD)/crossings/$$bench-$$corner -j 1 \
 	            > $(BUILD)/crossings/$$bench-$$corner.log 2>&1 || status=1; \
 	    done; \
+	done; \
+	for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim $(CROSSINGS) calibration --corner $$corner --at fin=902e6,928e6 --samples 0 \
+	        --out $(BUILD)/crossings/calibration-$$corner -j 2 \
+	        > $(BUILD)/crossings/calibration-$$corner.log 2>&1 || status=1; \
 	done; \
 	$(SIGNOFF) sim $(CROSSINGS) wakeup --corner ss_cold_low_rc --at fin=902e6,928e6 --out $(BUILD)/crossings/wakeup-ss_cold_low_rc -j 2 \
 	    > $(BUILD)/crossings/wakeup-ss_cold_low_rc.log 2>&1 || status=1; \

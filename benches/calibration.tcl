@@ -19,7 +19,12 @@ set lines [list "* saulock calibration at $fin Hz" \
     ".include \"[corerun::setting SIGNOFF_HEADER {}]\"" \
     ".include \"[corerun::setting SIGNOFF_NETLIST {}]\"" \
     ".param fin=$fin vin=$vin"]
-foreach file {cells/saulock_bias.spice cells/saulock_core.spice cells/saulock.spice benches/saulock_inductor.spice benches/saulock_testbench.spice} {
+# The core's schematic only where the sign-off netlist lacks the core.
+set files {cells/saulock_bias.spice cells/saulock.spice benches/saulock_inductor.spice benches/saulock_testbench.spice}
+if {![corerun::core_in [corerun::setting SIGNOFF_NETLIST {}]]} {
+    lappend files cells/saulock_core.spice
+}
+foreach file $files {
     lappend lines ".include \"$root/$file\""
 }
 # The run stops where cal_done crosses half the supply. The last bit is
@@ -82,5 +87,9 @@ puts "final_code = $code"
 lassign [corerun::frequency $code $fin $vin] chosen
 puts [format "cal_free_mhz = %.6g" [expr {$chosen / 1e6}]]
 puts [format "cal_error_pct = %.4g" [expr {100.0 * ($chosen - $fin) / $fin}]]
-lassign [corerun::frequency 16 $fin $vin] middle
-puts [format "spread_pct = %.4g" [expr {100.0 * ($middle - $fin) / $fin}]]
+# The spread row asks for the band edges only, so the mismatch runs at
+# 915 MHz leave the middle code out.
+if {$fin != 915e6} {
+    lassign [corerun::frequency 16 $fin $vin] middle
+    puts [format "spread_pct = %.4g" [expr {100.0 * ($middle - $fin) / $fin}]]
+}

@@ -9,7 +9,8 @@ set tolerance 1e-4
 
 # The carrier steps outward from 3% in steps of 0.75%, and the figure is
 # the last step held before the first one lost. Only when 3% is lost does
-# a second run step up from 0.75%.
+# a second run step up from 0.75%. benches/lockedge.tcl finds the edge
+# of the holding range itself.
 set steps {3.0 3.75 4.5 5.25}
 set below {0.75 1.5 2.25}
 
@@ -28,17 +29,7 @@ proc held {code centre sign offsets} {
     return [list $inside $lost]
 }
 
-# code table from the ends of the bank, 1/f^2 linear in code
-lassign [corerun::frequency 0 915e6 $vin] top
-lassign [corerun::frequency 31 915e6 $vin] bottom
-set offset [expr {1.0 / ($top * $top)}]
-set slope [expr {(1.0 / ($bottom * $bottom) - $offset) / 31.0}]
-puts [format "free_code0_mhz = %.6g" [expr {$top / 1e6}]]
-puts [format "free_code31_mhz = %.6g" [expr {$bottom / 1e6}]]
-
-foreach target {902e6 915e6 928e6} {
-    set code [expr {round((1.0 / ($target * $target) - $offset) / $slope)}]
-    set code [expr {max(0, min(31, $code))}]
+foreach {target code} [corerun::codes {902e6 915e6 928e6} $vin] {
     lassign [corerun::frequency $code $target $vin] centre
     puts [format "centre_%d_mhz = %.6g" [expr {round($target / 1e6)}] [expr {$centre / 1e6}]]
 

@@ -1,12 +1,15 @@
 * ----------------------------------------------------------------------
-* saulock_core_setup.spice  core with its bias, loads and drivers
+* saulock_core_setup.spice  the core's bias, loads and drivers
 * ----------------------------------------------------------------------
 
 * Bias, core, the disabled carrier slicer on rf_in and the oscillator
 * prescaler held in clear as the load of osc_clk. The code and inj_en
 * arrive through kit buffers as they do from the logic, and the carrier
-* drives rf_in through 300 ohm.
+* drives rf_in through 300 ohm. The core itself is not in here: each
+* deck places it at its own top level on the ports below, where sign-off
+* maps the core's inner nets onto its extracted netlist.
 .subckt saulock_core_setup vdd carrier code4_drive code3_drive code2_drive code1_drive code0_drive inj_drive
++ tank_p tank_n rf_in iref_osc iref_inj en inj_en code4 code3 code2 code1 code0 osc_clk clk_out
 ven    en_drive 0 pwl(0 0 5n 0 5.1n {vdd})
 xen    en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xcode4 code4_drive 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
@@ -17,8 +20,6 @@ xcode0 code0_drive 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xinj   inj_drive 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 
 xbias vdd 0 en iref_osc iref_inj saulock_bias
-xcore vdd 0 tank_p tank_n rf_in iref_osc iref_inj en inj_en
-+     code4 code3 code2 code1 code0 osc_clk clk_out saulock_core
 xind  tank_p tank_n vdd saulock_inductor
 
 xrf_slicer vdd 0 0 rf_in rf_clk saulock_slicer

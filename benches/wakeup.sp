@@ -16,12 +16,10 @@ ven en_drive 0 pwl(0 0 20n 0 20.1n {vdd})
 
 .tran 10p 1.8u
 .save v(clk_out) v(carrier) v(en) i(vdd) v(cal_done) v(ind_p) v(ind_n)
-+ v(xdut.win) v(xdut.xcore.xosc.inj_p)
++ v(xdut.win)
 
 .meas tran cal_done_time when v(cal_done)={vdd/2} rise=1
 .meas tran cal_done_ns param='cal_done_time*1e9'
-.meas tran injection_pp pp v(xdut.xcore.xosc.inj_p) from=1.5u to=1.8u
-.meas tran inj_gate_mv param='injection_pp*500'
 
 .control
 run

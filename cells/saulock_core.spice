@@ -11,9 +11,4 @@ xslicer vdd vss osc_en tank_p osc_clk saulock_slicer
 
 * clock driver into 50 fF
 xdrive osc_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_8
-
-* wire estimates
-Cw_tank_p tank_p vss 40f
-Cw_tank_n tank_n vss 40f
-Cw_clk osc_clk vss 5f
 .ends saulock_core

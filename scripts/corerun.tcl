@@ -67,6 +67,18 @@ proc corerun::value {values name where} {
 # Core deck
 # ----------------------------------------------------------------------
 
+# True when the sign-off netlist already holds the core, as it does when
+# the core is drawn and extracted; the schematic is then not included.
+proc corerun::core_in {netlist} {
+    if {$netlist eq ""} {
+        return 0
+    }
+    set file [open $netlist]
+    set text [read $file]
+    close $file
+    return [regexp -nocase -line {^\s*\.subckt\s+saulock_core\s} $text]
+}
+
 # The core set-up of benches/saulock_core_setup.spice, with the code and
 # inj_en held. The carrier is a sine of peak vin, or the SPICE lines given,
 # which drive the node carrier.
@@ -82,15 +94,21 @@ proc corerun::deck {code injection fin vin stop {carrier ""}} {
         lappend drives [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
     }
     lappend drives [expr {$injection ? "vdd" : "0"}]
+    set nets "tank_p tank_n rf_in iref_osc iref_inj en inj_en code4 code3 code2 code1 code0 osc_clk clk_out"
+    set core [list ".include \"$root/cells/saulock_core.spice\""]
+    if {[core_in $netlist]} {
+        set core {}
+    }
     set lines [list "* saulock core run, code $code, injection $injection, $fin Hz" \
         ".include \"$header\"" ".include \"$netlist\"" \
         ".include \"$root/cells/saulock_bias.spice\"" \
-        ".include \"$root/cells/saulock_core.spice\"" \
+        {*}$core \
         ".include \"$root/benches/saulock_inductor.spice\"" \
         ".include \"$root/benches/saulock_core_setup.spice\"" \
         "vdd vdd 0 {vdd}" \
         {*}$carrier \
-        "xsetup vdd carrier [join $drives] saulock_core_setup" \
+        "xsetup vdd carrier [join $drives] $nets saulock_core_setup" \
+        "xcore vdd 0 $nets saulock_core" \
         ".tran 10p $stop" \
         ".option method=gear"]
     return [join $lines \n]
@@ -105,8 +123,8 @@ proc corerun::frequency {code fin vin} {
     set last [expr {$cycles + 1}]
     set text [deck $code 0 $fin $vin $stop]
     append text \n [join [list \
-        ".meas tran osc_first when v(xsetup.osc_clk)=\{vdd/2\} rise=1 td=$from" \
-        ".meas tran osc_last when v(xsetup.osc_clk)=\{vdd/2\} rise=$last td=$from" \
+        ".meas tran osc_first when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
+        ".meas tran osc_last when v(osc_clk)=\{vdd/2\} rise=$last td=$from" \
         ".meas tran carrier_first when v(carrier)=0 rise=1 td=$from" \
         ".meas tran carrier_last when v(carrier)=0 rise=$last td=$from" \
         ".end"] \n]
@@ -115,6 +133,23 @@ proc corerun::frequency {code fin vin} {
     set oscillator [expr {$cycles / ([value $values osc_last $where] - [value $values osc_first $where])}]
     set carrier [expr {$cycles / ([value $values carrier_last $where] - [value $values carrier_first $where])}]
     return [list $oscillator $carrier]
+}
+
+# The codes of the targets, from the free-running ends of the bank (1/f^2
+# linear in code). Prints both ends and returns {target code ...}.
+proc corerun::codes {targets vin} {
+    lassign [frequency 0 915e6 $vin] top
+    lassign [frequency 31 915e6 $vin] bottom
+    set offset [expr {1.0 / ($top * $top)}]
+    set slope [expr {(1.0 / ($bottom * $bottom) - $offset) / 31.0}]
+    puts [format "free_code0_mhz = %.6g" [expr {$top / 1e6}]]
+    puts [format "free_code31_mhz = %.6g" [expr {$bottom / 1e6}]]
+    set codes {}
+    foreach target $targets {
+        set code [expr {round((1.0 / ($target * $target) - $offset) / $slope)}]
+        lappend codes $target [expr {max(0, min(31, $code))}]
+    }
+    return $codes
 }
 
 # Lock at each offset of a carrier stepped outward from the centre in one
@@ -144,8 +179,8 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
         lappend points [format %.6e $end] [format %.9g $phase]
         set from [format %.6e [expr {$start + $settle}]]
         lappend measures \
-            ".meas tran first$index when v(xsetup.osc_clk)=\{vdd/2\} rise=1 td=$from" \
-            ".meas tran last$index when v(xsetup.osc_clk)=\{vdd/2\} rise=[expr {$cycles + 1}] td=$from"
+            ".meas tran first$index when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
+            ".meas tran last$index when v(osc_clk)=\{vdd/2\} rise=[expr {$cycles + 1}] td=$from"
         lappend steps [list $fin $cycles]
         set start $end
         incr index
@@ -166,6 +201,96 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
         incr index
     }
     return $locked
+}
+
+# Edge of the holding range on one side, in one run. The core locks to a
+# carrier at centre for 300 ns, the carrier moves to start % in 100 ns
+# and then steps outward by step % every dwell (110 ns) up to maximum %,
+# so the figure resolves one step. A phase detector built in the testbench
+# mixes osc_clk with the carrier's sign and with its quadrature sign (two
+# XOR products, filtered over 5 ns), which for square waves lie on the
+# diamond |I| + |Q| = 1, where the phase in cycles is sgn(Q) (1 - I) / 4.
+# Its value at 290 ns is held, and the run stops where the phase is 0.45
+# cycle away from it: a locked core never gets there, and a slipping one
+# passes it within a cycle. It also stops where |I| + |Q| falls below
+# 0.5, because a core that beats faster than the filter averages the
+# products away, and the phase read from them is then meaningless. A
+# step 0.25% past the edge slips within about 40 ns, well inside a step.
+# Returns the last offset held for a whole step (0 when the ramp was
+# lost, maximum when every step held) and the smallest |I| + |Q| seen
+# until 20 ns before the stop, which shows that the detector read a
+# steady phase while locked.
+proc corerun::edge {code centre sign vin {start 4.5} {step 0.25} {maximum 15.0} {dwell 110e-9}} {
+    variable count
+    set pi [expr {acos(-1)}]
+    set hold 290e-9
+    set lock 300e-9
+    set ramp 100e-9
+    set count_steps [expr {int(round(($maximum - $start) / $step)) + 1}]
+    set stop [expr {$lock + $ramp + $count_steps * $dwell}]
+    # offset in % at time t
+    set offset_at {{t lock ramp dwell start step} {
+        if {$t <= $lock} {
+            return 0.0
+        } elseif {$t <= $lock + $ramp} {
+            return [expr {$start * ($t - $lock) / $ramp}]
+        }
+        return [expr {$start + $step * floor(($t - $lock - $ramp) / $dwell)}]
+    }}
+    # the phase, integrated over 1 ns pieces (exact within each step)
+    set points [list 0 0]
+    set phase 0.0
+    set piece 1e-9
+    set pieces [expr {int(round($stop / $piece)) + 5}]
+    for {set index 1} {$index <= $pieces} {incr index} {
+        set t [expr {$index * $piece}]
+        set middle [expr {$t - $piece / 2}]
+        set offset [apply $offset_at $middle $lock $ramp $dwell $start $step]
+        set phase [expr {$phase + 2 * $pi * $centre * (1 + $sign * $offset / 100.0) * $piece}]
+        lappend points [format %.6e $t] [format %.12g $phase]
+    }
+    set carrier [list \
+        "vphase phase 0 pwl($points)" \
+        "bcarrier carrier 0 v=$vin*sin(v(phase))" \
+        "* phase detector of the testbench, not part of the design" \
+        "bsign_o sign_o 0 v=tanh(20*(v(osc_clk)-\{vdd/2\})/\{vdd\})" \
+        "bmix_i mix_i 0 v=v(sign_o)*tanh(20*sin(v(phase)))" \
+        "bmix_q mix_q 0 v=v(sign_o)*tanh(20*cos(v(phase)))" \
+        "rlp_i mix_i lp_i 5k" "clp_i lp_i 0 1p" \
+        "rlp_q mix_q lp_q 5k" "clp_q lp_q 0 1p" \
+        "bcycle cycle 0 v=(v(lp_q) >= 0 ? 1 : -1)*(1 - v(lp_i))/4" \
+        "vtrack track 0 pwl(0 1 [format %.6e $hold] 1 [format %.6e [expr {$hold + 1e-10}]] 0)" \
+        "shold cycle held track 0 trackswitch" \
+        ".model trackswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12" \
+        "cheld held 0 1p" \
+        "bslip slip 0 v=(time > [format %.6e $lock] ? min(cos(6.2832*(v(cycle)-v(held))) + 0.951, v(size) - 0.5) : 1)" \
+        "bsize size 0 v=abs(v(lp_i)) + abs(v(lp_q))"]
+    set text [deck $code 1 $centre $vin [format %.6e $stop] $carrier]
+    append text \n [join [list \
+        ".control" \
+        "stop when v(slip) < 0" \
+        "run" \
+        "let last = length(time) - 1" \
+        "let stop_time = time\[last\]" \
+        "echo stop_time = \$&stop_time" \
+        "let size_end = stop_time - 20e-9" \
+        "meas tran least_size min v(size) from=[format %.6e $lock] to=\$&size_end" \
+        "quit" \
+        ".endc" \
+        ".end"] \n]
+    set values [simulate run[incr count] $text]
+    set where "core run $count (code $code, carrier stepped outward from $centre Hz)"
+    set stopped [value $values stop_time $where]
+    set size [value $values least_size $where]
+    if {$stopped >= $stop - 1e-9} {
+        return [list $maximum $size]
+    }
+    if {$stopped <= $lock + $ramp} {
+        return [list 0.0 $size]
+    }
+    # the step in which the run stopped was lost; the one before it held
+    set lost [apply $offset_at $stopped $lock $ramp $dwell $start $step]
+    return [list [expr {$lost - $step}] $size]
 }
 
 # The co-simulated logic for a deck in folder. ngspice lowers the case
