@@ -40,8 +40,12 @@ capacitors at 0 C and 1.62 V, and fast devices with low ones at 70 C and
 =========
 
 The table gives each block testbench's figures at the three crossings,
-from the ``make crossings`` run of commit be33867 on the schematic. Every
-row of the specification and of the project is met.
+from the ``make crossings`` run of commit cbe1189 (with the calibration
+step of the target, committed in c6b5fb2). The startup, stability and
+prescaler testbenches hold no core and are schematic, and their figures
+are those of the run of commit be33867 to every printed digit. The core
+testbench simulates the extracted core. Every row of the specification
+and of the project is met.
 
 .. list-table::
    :header-rows: 1
@@ -76,43 +80,68 @@ row of the specification and of the project is met.
      - 0
      - 0
      - 0
-   * - Free-running frequency, code 0 / code 31 (MHz)
+   * - Free-running frequency, code 0 / code 31 (MHz), extracted
      - reported
-     - 1091 / 862
-     - 1092 / 861
-     - 975 / 754
-   * - Tank swing per side, code 0 (mV)
+     - 1075.6 / 872.7
+     - 1076.9 / 872.3
+     - 979.7 / 770.8
+   * - Tank swing per side, code 0 (mV), extracted
      - 120 to 450
-     - 404 / 399
-     - 377 / 371
-     - 222 / 220
-   * - Tank swing per side, code 31 (mV)
+     - 417 / 413
+     - 412 / 407
+     - 249 / 247
+   * - Tank swing per side, code 31 (mV), extracted
      - 120 to 450
      - 285 / 283
-     - 293 / 291
-     - 160 / 159
-   * - Clock duty, code 0 / code 31 (%)
+     - 302 / 300
+     - 170 / 169
+   * - Clock duty, code 0 / code 31 (%), extracted
      - 45 to 55
-     - 49.8 / 50.6
-     - 50.7 / 50.5
-     - 50.4 / 50.7
-   * - Peak gate-source voltage of the cross pair (V)
+     - 49.0 / 49.9
+     - 51.2 / 51.0
+     - 50.8 / 50.7
+   * - Peak gate-source voltage of the cross pair (V), extracted
      - at most 2.0
-     - 1.12
-     - 0.99
-     - 1.08
+     - 1.15
+     - 1.01
+     - 1.10
 
-At ff_hot_high_rc the bank spans 754 to 975 MHz, so 928 MHz falls near
-code 5 of 31 on the schematic. The extracted tank's wiring will move
-every code down, and this crossing is where the top of the band comes
-closest to the bank's fast end.
+The calibration testbench ran at both band edges at each crossing, on
+the extracted core (same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier
+     - Limit
+     - ss_cold_low_rc
+     - ff_hot_low_vdd
+     - ff_hot_high_rc
+   * - 902 MHz: code, error at the code (%)
+     - code at most 28, error within 2.5
+     - 25, -0.24
+     - 25, -0.30
+     - 9, -0.54
+   * - 928 MHz: code, error at the code (%)
+     - code at least 3, error within 2.5
+     - 20, +0.02
+     - 21, -0.57
+     - 5, +0.50
+
+The codes for 902 and 928 MHz stay at least 3 codes inside the bank's
+ends at every crossing: the nearest are code 25 for 902 MHz at the fast
+crossings (6 codes from code 31) and code 5 for 928 MHz at ff with high
+resistors and capacitors (5 codes from code 0). Before the fixed plates
+were recentred for the extracted tank, 928 MHz sat near code 5 at that
+crossing on the schematic, and the extracted tank would have moved
+every code down by about 9% in frequency (design notes 4.6).
 
 2. Whole circuit at the slow, cold crossing
 ===========================================
 
 The wake-up testbench ran at ss_cold_low_rc at both band edges, with the
-150 mV carrier of the rows and the 100 mV carrier of the stretch row
-(``make crossings`` run of commit be33867, schematic).
+150 mV carrier of the rows and the 100 mV carrier of the stretch row,
+on the extracted core (``make crossings`` run of commit cbe1189).
 
 .. list-table::
    :header-rows: 1
@@ -125,38 +154,39 @@ The wake-up testbench ran at ss_cold_low_rc at both band edges, with the
      - Active current (mA)
      - Energy to lock (nJ)
    * - 902 MHz, 150 mV
-     - 1010
-     - 8.1e-5
+     - 1044
+     - 6.8e-6
      - 0
-     - 49.9
-     - 2.11
-     - 2.18
+     - 49.2
+     - 2.14
+     - 2.35
    * - 928 MHz, 150 mV
-     - 1000
-     - 3.7e-5
+     - 1017
+     - 4.1e-5
      - 0
-     - 49.8
-     - 2.11
-     - 2.18
+     - 49.2
+     - 2.15
+     - 2.30
    * - 902 MHz, 100 mV
-     - 1013
-     - 9.2e-5
+     - 1053
+     - 2.3e-5
      - 0
-     - 50.1
-     - 2.10
-     - 2.19
+     - 49.5
+     - 2.14
+     - 2.37
    * - 928 MHz, 100 mV
-     - 1004
-     - 1.0e-4
+     - 1029
+     - 2.8e-6
      - 0
-     - 50.0
-     - 2.11
-     - 2.19
+     - 49.4
+     - 2.14
+     - 2.34
 
 Every binding row is met. The first window opens 93 to 95 ns after en,
-while the tank reaches 90% of its swing 34 to 35 ns after en, so the late
+while the tank reaches 90% of its swing 36 to 37 ns after en, so the late
 start of findings 4 and 5 of the plan review does not occur here. The
-2 nJ stretch row stays unmet.
+2 nJ stretch row stays unmet. On the schematic (run of commit be33867)
+the same cases locked in 1000 to 1013 ns.
 
 3. Second wake-up
 =================
@@ -164,15 +194,10 @@ start of findings 4 and 5 of the plan review does not occur here. The
 The ``rewake`` testbench wakes the whole circuit at tt and 915 MHz, takes
 en low at 1.2 us (about 200 ns after cal_done), holds it low for 200 ns
 and raises it again at 1.4 us, and judges the second wake-up from that
-edge with its hold window moved by as much. The second calibration ended
-at 2374 ns, 973 ns after the second en edge, and the clock locked
-993 ns after it, with no slip, a locked error of 8.2e-6%, a duty of
-49.9% and 1.93 mA while locked (``make crossings`` run of commit
-be33867, schematic). The tank reached 90% of its swing 22 ns after the
-second en edge, against 10 ns after a cold one, and the first window
-opened 95 ns after it.
-
-The tank figure was read again from that run's waveforms after the
-wake-up script was changed to look for the tank's swing only after the
-last en edge; the run itself printed a negative time, taken from the
-first wake-up.
+edge with its hold window moved by as much. On the extracted core the
+second calibration ended at 2374 ns, 974 ns after the second en edge,
+and the clock locked 994 ns after it, with no slip, a locked error of
+7.9e-6%, a duty of 50.2% and 1.99 mA while locked (``make crossings`` run
+of commit cbe1189). The tank reached 90% of its swing 23 ns after the
+second en edge, and the first window opened 95 ns after it. On the
+schematic (run of commit be33867) it locked 993 ns after the second edge.

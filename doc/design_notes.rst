@@ -9,6 +9,14 @@ saulock design notes
 Each failure met while designing saulock is kept here with its cause and
 fix, in the order in which it was met.
 
+Runs named below by commits 3266bb0, cbe1189, c6b5fb2, 2933c13, 88dbd27,
+9e73fd7 and b5d8fa1 were made on commits of a session whose hand-in was
+cut off before it landed. Those commits do not exist in this history:
+their work was committed again, as it stood at the end of that session,
+in commits a14da38 (layout) and 1f53e82 (extracted core in every run,
+lock-range edge). The figures of README section 2 come from a clean-clone
+CI run of this history.
+
 1. Reference
 ============
 
@@ -217,6 +225,26 @@ dc devices are one set a bit again, shared by the bit's units, and the
 swing is back at 290 mV. Code 0 now runs at 1030.1 MHz instead of
 1034.9 MHz, because 16 small plates have more edge capacitance than one
 large plate (signoff sim core, tt, commit 280e6f6).
+
+4.6 Bank recentred for the extracted tank
+-----------------------------------------
+
+The first extracted core ran at 938 MHz at code 0 and 772 MHz at code 31
+at tt, against 1030 and 804 MHz on the schematic (signoff sim core of
+signoff/saulock_core.toml, tt, commit 3266bb0 with the core assembled).
+The extraction puts 81 fF between tank_p and tank_n, about 73 fF from
+each side to vss and about 50 fF from each side to bit 4's plates (signoff
+extract of that layout). With the corners' spread of the schematic
+crossings (code 0 from 975 to 1092 MHz), the code for 902 MHz would have
+left the slow end at the fast crossings. The fixed plates went from
+16.13 to 14 um, which moved code 0 to 1044 MHz, and then to 14.35 um,
+which gives 1025 / 819 MHz at tt, 978 / 771 MHz at ss and 1077 / 872 MHz
+at ff at codes 0 / 31 (signoff sim core of signoff/saulock_core.toml at
+the three corners, extracted). Read against the crossings' spread, that
+puts 928 MHz near code 5 at the slow crossing and 902 MHz near code 26 at
+the fast ones. The project's rows code_928 and code_902 hold the
+calibrated codes 3 codes inside each end at every sign-off corner, and
+make crossings runs the calibration at the crossings (doc/crossings.rst).
 
 5. Testbenches and simulation
 =============================
@@ -474,6 +502,32 @@ are the lockrange command (16 minutes a corner) and the sleep testbench
 (12 minutes at ff), and both start last, after the 22 whole-circuit
 runs, because the runs are taken in the order of the rows.
 
+The clean-clone CI run of commit 9e73fd7, the first with the extracted
+core and the lock-range edge, took 65 minutes: wakeup 100.7 (8 runs),
+calibration 127.5 (14), lockrange 105.8 (3, 42.5 at most), sleep 34.1,
+core 7.6, prescaler 5.6, stability and startup 0.1, in all 381.4. The
+lockrange command started 22 minutes in, after the whole-circuit runs,
+and at ss its edge run went on to 15% below the centre, because the
+phase detector missed the slip (section 5.11), so it ended last. Commit
+88dbd27 moved the edge into its own command (lockedge), stopped the
+ladder where the phase vector collapses, and left the middle-code run
+out of the eight mismatch runs. Its CI run took 42 minutes, but its
+lockrange command failed at once: the split had left the loop over the
+codes without its closing brace (commit b5d8fa1 closes it; both
+commands were then checked on stub procedures). Its other minutes were
+wakeup 73.5, calibration 99.4, lockedge 43.6 (15.4 at most), sleep 34.0,
+core 8.1, prescaler 5.5, in all 264.2; the wake-up runs, the same decks
+as in 9e73fd7, took a quarter less, so the machine's speed moved again.
+Moving the command benches first in signoff/saulock.toml did not change
+the order, which follows the rows of the locked limits file. The
+clean-clone CI run of commit b5d8fa1 took 49 minutes (the last runs of
+the run of 88dbd27 shared the machine for its first 5 minutes): wakeup
+87.8 (8 runs), calibration 104.5 (14), lockrange 60.6 (3, 20.8 at most),
+lockedge 41.4 (3, 14.4 at most), sleep 35.4, core 7.6, prescaler 5.3,
+stability and startup 0.1, in all 342.8, and 3.8 for the core
+configuration's testbench. The lockrange command starts about 20
+minutes in and sets the end of the run.
+
 5.11 Search for the edge of the lock range
 ------------------------------------------
 
@@ -496,6 +550,77 @@ would take about 35 minutes a corner, so the stepped run to 5.25% was
 kept, and the true edge stays open (signoff sim of a one-side copy of
 the command at tt, commit be33867, two runs).
 
+A second detector works. It mixes the oscillator slicer's output with
+the carrier's sign and with its quadrature sign in the testbench (two
+XOR products filtered over 5 ns). For square waves the pair lies on the
+diamond \|I\| + \|Q\| = 1, where the phase in cycles is sgn(Q)(1 - I)/4,
+whatever the amplitudes. The phase is held at 290 ns, and ngspice's stop
+ends the run where the phase is 0.45 cycle away from it. In the runs
+below \|I\| + \|Q\| stayed at 0.85 to 0.92 while locked, so the phase was
+read steadily. All runs are on the extracted core at tt, at code 14
+(centre 910.17 MHz), through signoff sim of copies of the command:
+
+- A carrier swept at 0.01% a ns from 3% stopped at 8.89% below and
+  7.42% above the centre. Swept at 0.0025% a ns from 6%, it stopped at
+  7.87% and 6.41%. The sweep overshoots the edge by an amount that
+  grows with its rate, because near the edge the phase takes tens of ns
+  to slip, so a sweep slow enough for 0.25% would cost too much.
+- A carrier stepped outward by 0.25% every 110 ns from 4.5% held at
+  7.00% and slipped at 7.25% below the centre, and held at 6.25% and
+  slipped at 6.50% above it, about 3 minutes of CPU a side.
+- The same ladder with 330 ns steps from 6% below the centre again held
+  at 7.00% and slipped at 7.25%, so a step of 110 ns is long enough.
+
+The lockedge testbench (benches/lockedge.tcl) runs that ladder at the
+code for 915 MHz on each side at every corner (corerun::edge), and
+prints the last step held as lock_edge_low_pct and lock_edge_high_pct,
+which the project reports as stretch rows. The stepped lockrange run to
+5.25% stays for the 3% row at the three codes.
+
+In the CI run of commit 9e73fd7 the ladder at ss below the centre held
+every step to 15%, with \|I\| + \|Q\| down to 0.0003. Past the edge the
+core beat faster than the 5 ns filter, the products averaged away, and
+the phase read from the shrunken vector stayed within 0.25 cycle of the
+held one. The run now also stops where \|I\| + \|Q\| falls below 0.5.
+In the CI run of commit 88dbd27 it held at 7.25% and slipped at 7.5% at
+ss below the centre, and the other corners gave the same steps as before:
+7.00 / 6.25% at tt and 6.75 / 5.50% at ff, below / above.
+
+5.12 Inner nets of the extracted core
+-------------------------------------
+
+sign-off maps a probe such as v(xdut.x1.n) onto the extracted netlist's
+flat name (xdut.x1_n) only where the deck instantiates the extracted cell
+at its own top level. The core testbench had the core inside the shared
+set-up subcircuit, so its probe of the cross pair's tail failed on the
+extracted core and voided the run (signoff sim core, tt). The shared
+set-up now holds only the bias, drivers and loads, and each deck (core.sp
+and the decks that corerun.tcl writes) places saulock_core at its top
+level on the set-up's ports. The tail is named literally once a code,
+because a name built from a loop variable is not mapped. The wake-up
+testbench's figure of the carrier at the injection gate (inj_gate_mv)
+probed a net two levels down inside saulock, which cannot be mapped, and
+it is no longer printed.
+
+5.13 Cost of the extracted core
+-------------------------------
+
+Magic's netlist of the core holds every finger as its own device: 246
+transistors against about 90 in the schematic, and 290 wiring
+capacitors. The core testbench took 4.9 minutes on it against 2.2
+minutes on the schematic (signoff sim core at tt, two runs side by
+side). scripts/merge_fingers.tcl writes that netlist again with each set
+of identical parallel fingers as one instance with m and mult set to
+their count (the kit scales mismatch with 1/sqrt(l*w*mult)) and leaves
+out the 36 dummies whose terminals are all on one net. The bank's unit
+switches stay one instance each. Every wiring capacitor is kept. The
+merged netlist gave the same figures to the printed digits (1025.3 /
+819.0 MHz, duty 50.70 to 51.01% at tt in signoff/saulock_core.toml;
+1025.6 / 819.05 MHz, swing 312 / 217 mV and peak Vgs 1.167 V in
+signoff/saulock.toml) in 2.1 minutes. make extracted builds it, and
+both configurations name it as the core's extracted netlist, which
+sign-off matches against the schematic.
+
 6. Layout
 =========
 
@@ -511,8 +636,8 @@ and reach the top edge as two 4 um metal4 pins 20 um apart. The
 extraction gives 245 and 244 fF of wiring on tank_p and tank_n, of which
 about 49 fF between them lies inside the fixed plates, and about 15 fF a
 unit a side on the bit nets, which the schematic does not hold (signoff
-extract of the bank as committed in be33867). That wiring lowers every code's
-frequency and shrinks the step; it has not been simulated yet.
+extract of the bank as committed in be33867). That wiring lowers every
+code's frequency and shrinks the step (section 4.6).
 
 6.2 Oscillator slicer
 ---------------------
@@ -526,14 +651,43 @@ layer, so the resistor then extracts as a generic poly resistor and LVS
 fails. Each subcell is therefore written in its own Magic session
 (make layout).
 
-6.3 Oscillator and assembly
----------------------------
+6.3 Oscillator
+--------------
 
-The oscillator cell was not drawn in this round, so the core is not
-assembled. The assembly script (layout/saulock_core.tcl) places the bank,
-the oscillator above it with the tank pins abutting over a 6 um channel,
-the slicer turned so that its input faces the tank, the clock driver with
-its tap cell, and vdd and vss rings on metal3. With a stand-in oscillator
-of the same pins it passed the kit's DRC and Magic's full rules (signoff
-run of a copy of the core configuration, DRC only); LVS of the assembly
-has not been run.
+The oscillator cell (layout/saulock_osc.tcl) is 56 by 52 um. The cross
+pair is one diffusion of 21 units of two 1.5 um fingers around a shared
+drain, B A B A ... B, so XM1 has 20 fingers and XM2 22 (its 10% designed
+imbalance), with a dummy at each end. The injection pair is 20 units of
+two 2.5 um fingers, ABBA from each end towards the centre, with dummies.
+The schematic's finger counts and junction areas were set to what is
+drawn (no w or l changed); the core testbench at tt gave 1029.8 MHz,
+288 / 284 mV and a peak Vgs of 1.15 V at code 0 on the schematic against
+1030.1 MHz before (signoff sim core, tt). The tank pins sit 20 um apart
+on the cell's centre line, as the bank's do.
+
+6.4 Core assembly
+-----------------
+
+layout/saulock_core.tcl places the bank, the oscillator above it with the
+tank pins abutting across a 6 um channel, the slicer turned so that its
+input faces the tank, the kit's clkbuf_8 with its tap cell, and vdd and
+vss rings on metal3, in 55,480 um2. It draws its three subcells again in
+its own Magic session and writes one GDS. The core passed DRC and LVS at
+the first run with the real oscillator (signoff run of
+signoff/saulock_core.toml, drc and lvs), and doc/saulock_core_layout.png
+is drawn from that GDS. The slicer and the driver sit to the left of the
+bank, so the ring encloses empty area there; it was not compacted.
+
+6.5 Units after a cell script
+-----------------------------
+
+Each cell script saved Magic's units with ``[units]`` and set them back
+at its end. The query answers with two words ("microns noprint"), which
+``units`` does not take back as one argument, so the units stayed as the
+script had set them. It came to light when the shared helpers of
+layout/draw.tcl worked in internal units inside the slicer's script,
+which works in microns: the slicer's cell came out 200 times too large
+in its bounding box, though not in its shapes. The helpers and the cell
+scripts now keep only the first word (draw::enter, draw::leave and
+draw::internal), and the bank, oscillator and slicer GDS are the same as
+before the shared helpers, compared shape by shape with KLayout.

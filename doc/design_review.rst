@@ -13,8 +13,8 @@ The plan was read by reviewers who had only the requirements and the plan,
 and each fault below was shown with a failing case. The table gives the
 fix and the test or run that covers it, and says whether that run has been
 made. "Pending" means the run is listed in ``signoff/pending``. The
-figures quoted come from ``signoff sim`` runs of the named testbench on
-the schematic.
+figures quoted come from ``signoff sim`` runs of the named testbench, on
+the schematic unless the extracted core is named.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +56,15 @@ the schematic.
      - Injection tail at 0.7 times the oscillator tail, low overdrive, lock
        range measured at the codes for 902, 915 and 928 MHz.
      - ``lockrange`` at every corner with the disabled carrier slicer on
-       rf_in: 5.25% or more on each side at tt, ss and ff. ``wakeup``
-       prints the carrier at the injection gate (inj_gate_mv, about 135 mV at
-       tt and 915 MHz).
+       rf_in: 5.25% or more on each side at tt, ss and ff. At the code for
+       915 MHz the ``lockedge`` testbench steps the carrier outward by
+       0.25% until the core slips: at tt on the extracted core it held
+       7.00% below and 6.25% above the centre (design notes 5.11). ``wakeup``
+       printed the carrier at the injection gate while the core was a
+       schematic (inj_gate_mv, about 135 mV at tt and 915 MHz). With the
+       core extracted, that gate is an inner net two levels down, which
+       sign-off does not map onto the extracted netlist, so the figure is
+       no longer printed.
    * - 4
      - The tank swing was half the plan's figure, and the reference's
        spread moved it from 71 to 560 mV per side.
@@ -75,7 +81,10 @@ the schematic.
        oscillator checks run before it (case 1 of the second review).
      - ``wakeup`` prints first_window_ns beside tank_90pct_ns: the tank
        reaches 90% of its swing 8 to 15 ns after en and the first window
-       opens 93 to 98 ns after en, at tt, ss and ff.
+       opens 93 to 98 ns after en, at tt, ss and ff. At the slow, cold
+       crossing with low resistors and capacitors, on the extracted core,
+       the tank reaches 90% 36 to 37 ns after en and the first window
+       opens 93 to 95 ns after en (doc/crossings.rst).
    * - 6
      - The carrier slicer's single enable either drew 0.25 mA asleep or
        deadlocked the wake-up, and the prescalers floated when stopped.
@@ -111,9 +120,10 @@ the schematic.
        reach with this tank swing.
      - moderate
      - Energy recomputed at about 4.6 nJ; the stretch row stays unmet.
-     - ``wakeup`` prints energy_nj: 2.50 nJ at tt and 915 MHz, lower than
-       the review's 4.6 nJ because the reference and tail settle in tens
-       of nanoseconds. The stretch row stays unmet.
+     - ``wakeup`` prints energy_nj: 2.57 nJ at tt and 915 MHz on the
+       extracted core (2.50 nJ on the schematic), lower than the review's
+       4.6 nJ because the reference and tail settle in tens of
+       nanoseconds. The stretch row stays unmet.
 
 2. Second review
 ================
@@ -138,8 +148,10 @@ held for the plan as it stood.
      - The logic's own Icarus test (``make test``, run by CI) starts the
        oscillator inside the first check window, after three check
        windows and inside the first step, and each case ends on the
-       right code. A whole-circuit run at the slow crossing with low MIM
-       capacitance is part of the crossing runs, still pending.
+       right code. At the slow, cold crossing with low resistors and
+       capacitors the whole circuit on the extracted core calibrated to
+       codes 25 and 20 for 902 and 928 MHz, within -0.24 and +0.02%, and
+       locked in 1017 to 1053 ns (``make crossings``, doc/crossings.rst).
    * - 2
      - The lock range was measured without the disabled carrier slicer's
        coupling capacitor on rf_in, which lowers the carrier at the

@@ -11,7 +11,7 @@ data = folder . "/wakeup.txt"
 
 set terminal pngcairo size 900,700 font ",10" noenhanced
 set output output
-set multiplot layout 3,1 title "saulock wake-up, tt, 1.8 V, 27 C, 915 MHz carrier (schematic)"
+set multiplot layout 3,1 title "saulock wake-up, tt, 1.8 V, 27 C, 915 MHz carrier (extracted core)"
 set lmargin 10
 set xrange [0:1.8]
 set grid
