@@ -40,8 +40,8 @@ capacitors at 0 C and 1.62 V, and fast devices with low ones at 70 C and
 =========
 
 The table gives each block testbench's figures at the three crossings,
-from the ``make crossings`` run of commit cbe1189 (with the calibration
-step of the target, committed in c6b5fb2). The startup, stability and
+from the ``make crossings`` run of commit 71d89c7 (made in the clone of
+its clean-clone CI run, after CI ended). The startup, stability and
 prescaler testbenches hold no core and are schematic, and their figures
 are those of the run of commit be33867 to every printed digit. The core
 testbench simulates the extracted core. Every row of the specification
@@ -141,7 +141,7 @@ every code down by about 9% in frequency (design notes 4.6).
 
 The wake-up testbench ran at ss_cold_low_rc at both band edges, with the
 150 mV carrier of the rows and the 100 mV carrier of the stretch row,
-on the extracted core (``make crossings`` run of commit cbe1189).
+on the extracted core (``make crossings`` run of commit 71d89c7).
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ on the extracted core (``make crossings`` run of commit cbe1189).
      - 2.15
      - 2.30
    * - 902 MHz, 100 mV
-     - 1053
+     - 1052
      - 2.3e-5
      - 0
      - 49.5
@@ -198,6 +198,6 @@ edge with its hold window moved by as much. On the extracted core the
 second calibration ended at 2374 ns, 974 ns after the second en edge,
 and the clock locked 994 ns after it, with no slip, a locked error of
 7.9e-6%, a duty of 50.2% and 1.99 mA while locked (``make crossings`` run
-of commit cbe1189). The tank reached 90% of its swing 23 ns after the
+of commit 71d89c7). The tank reached 90% of its swing 23 ns after the
 second en edge, and the first window opened 95 ns after it. On the
 schematic (run of commit be33867) it locked 993 ns after the second edge.

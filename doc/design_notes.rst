@@ -14,8 +14,9 @@ Runs named below by commits 3266bb0, cbe1189, c6b5fb2, 2933c13, 88dbd27,
 cut off before it landed. Those commits do not exist in this history:
 their work was committed again, as it stood at the end of that session,
 in commits a14da38 (layout) and 1f53e82 (extracted core in every run,
-lock-range edge). The figures of README section 2 come from a clean-clone
-CI run of this history.
+lock-range edge). The figures of README section 2 and doc/results.md
+come from the clean-clone CI run of commit 71d89c7 of this history, and
+those of doc/crossings.rst from a make crossings run of the same commit.
 
 1. Reference
 ============
@@ -526,7 +527,16 @@ the run of 88dbd27 shared the machine for its first 5 minutes): wakeup
 lockedge 41.4 (3, 14.4 at most), sleep 35.4, core 7.6, prescaler 5.3,
 stability and startup 0.1, in all 342.8, and 3.8 for the core
 configuration's testbench. The lockrange command starts about 20
-minutes in and sets the end of the run.
+minutes in and sets the end of the run. The same circuits and
+testbenches, committed again as commits a14da38, 1f53e82 and 71d89c7,
+took 46 minutes in the clean-clone CI run of commit 71d89c7, with
+nothing else on the machine: wakeup 83.2 (8 runs, 11.0 at most),
+calibration 96.2 (14, 8.0 at most), lockrange 56.7 (3, 19.6 at most),
+lockedge 39.2 (3, 13.8 at most), sleep 35.9 (15.2 at most), core 7.7,
+prescaler 5.0, stability and startup 0.1, in all 324.1, and 2.2 for the
+core configuration's testbench. Every row's figure at every corner in
+that run equals the one of the run of b5d8fa1 (doc/results.md,
+generated from each run, did not change).
 
 5.11 Search for the edge of the lock range
 ------------------------------------------
@@ -674,9 +684,11 @@ input faces the tank, the kit's clkbuf_8 with its tap cell, and vdd and
 vss rings on metal3, in 55,480 um2. It draws its three subcells again in
 its own Magic session and writes one GDS. The core passed DRC and LVS at
 the first run with the real oscillator (signoff run of
-signoff/saulock_core.toml, drc and lvs), and doc/saulock_core_layout.png
-is drawn from that GDS. The slicer and the driver sit to the left of the
-bank, so the ring encloses empty area there; it was not compacted.
+signoff/saulock_core.toml, drc and lvs). doc/saulock_core_layout.png
+is drawn from the GDS of the clean-clone CI run of commit 71d89c7, with
+the fixed plates recentred (section 4.6). The slicer and the driver sit
+to the left of the bank, so the ring encloses empty area there; it was
+not compacted.
 
 6.5 Units after a cell script
 -----------------------------

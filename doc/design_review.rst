@@ -121,7 +121,8 @@ the schematic unless the extracted core is named.
      - moderate
      - Energy recomputed at about 4.6 nJ; the stretch row stays unmet.
      - ``wakeup`` prints energy_nj: 2.57 nJ at tt and 915 MHz on the
-       extracted core (2.50 nJ on the schematic), lower than the review's
+       extracted core in the clean-clone CI run of commit 71d89c7 (2.50 nJ
+       on the schematic in earlier runs), lower than the review's
        4.6 nJ because the reference and tail settle in tens of
        nanoseconds. The stretch row stays unmet.
 
@@ -151,7 +152,8 @@ held for the plan as it stood.
        right code. At the slow, cold crossing with low resistors and
        capacitors the whole circuit on the extracted core calibrated to
        codes 25 and 20 for 902 and 928 MHz, within -0.24 and +0.02%, and
-       locked in 1017 to 1053 ns (``make crossings``, doc/crossings.rst).
+       locked in 1017 to 1052 ns (``make crossings`` run of commit
+       71d89c7, doc/crossings.rst).
    * - 2
      - The lock range was measured without the disabled carrier slicer's
        coupling capacitor on rf_in, which lowers the carrier at the

@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit b5d8fa1, whose circuits and testbenches are those of this commit. That CI run took 49 minutes on 8 cores, with 342.8 minutes of single-thread testbench runs (the last runs of an earlier CI run shared the machine for its first 5 minutes). Every whole-circuit run and the calibration, lockrange, lockedge, sleep and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst`.
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 71d89c7, whose circuits and testbenches are those of this commit. That CI run took 46 minutes on 8 cores, with 324.1 minutes of single-thread testbench runs and nothing else running on the machine. Every whole-circuit run and the calibration, lockrange, lockedge, sleep and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst`.
 
 ### 2.1 Typical corner
 
@@ -98,7 +98,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, and the l
 | saulock_sar | rtl/saulock_sar.sv | Reset synchroniser, oscillator check, five-step search, cycle counter |
 | saulock | saulock.spice | Whole circuit |
 
-The core (oscillator, bank, oscillator slicer and the kit's clkbuf_8) is drawn by Magic Tcl scripts under `layout/` from the kit's device generators: one script a subcell, `layout/saulock_core.tcl` for the assembly and `layout/draw.tcl` for the drawing helpers they share. The cross pair and the injection pair are interdigitated in common centroid with dummies, the bank is a 7 by 5 array of its unit cell with bit 4 on the rim, bit 0 at the centre and a ring of dummy units, and the tank runs symmetrically on metal4 from the bank's pins to the oscillator's. `signoff/saulock_core.toml` checks the core and each subcell with DRC, LVS and C-only extraction and judges the core's duty row on its extracted netlist. Every whole-circuit run and the calibration and lockrange commands of `signoff/saulock.toml` simulate the extracted core; the reference, the carrier slicer and the prescalers stay schematics. The core below (55,480 um2) and its bank (197 by 116 um) were plotted by `make layout-plot` from the GDS that `make layout` drew at commit c6b5fb2.
+The core (oscillator, bank, oscillator slicer and the kit's clkbuf_8) is drawn by Magic Tcl scripts under `layout/` from the kit's device generators: one script a subcell, `layout/saulock_core.tcl` for the assembly and `layout/draw.tcl` for the drawing helpers they share. The cross pair and the injection pair are interdigitated in common centroid with dummies, the bank is a 7 by 5 array of its unit cell with bit 4 on the rim, bit 0 at the centre and a ring of dummy units, and the tank runs symmetrically on metal4 from the bank's pins to the oscillator's. `signoff/saulock_core.toml` checks the core and each subcell with DRC, LVS and C-only extraction and judges the core's duty row on its extracted netlist. Every whole-circuit run and the calibration and lockrange commands of `signoff/saulock.toml` simulate the extracted core; the reference, the carrier slicer and the prescalers stay schematics. The core below (273.5 by 202.9 um, 55,480 um2) and its bank (197.0 by 114.4 um) were plotted by `scripts/layout_plot.py`, the script of `make layout-plot`, from the GDS that `make layout` drew in the clean-clone CI run of commit 71d89c7.
 
 ![Core layout](doc/saulock_core_layout.png)
 
@@ -132,7 +132,7 @@ The targets are listed in the following table.
 | `make crossings` | Each block's shortest testbench and the calibration at both band edges at the crossings of the ranges, the whole circuit at the slow, cold crossing with low resistors and capacitors, and a second wake-up; results in `doc/crossings.rst` |
 | `make layout-plot` | PNGs of the drawn core and bank from their GDS with KLayout |
 | `make results RUN="..."` | `doc/results.md`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
-| `make signoff` | `signoff run signoff/saulock.toml`, 40 to 65 minutes on 8 cores in the last three CI runs |
+| `make signoff` | `signoff run signoff/saulock.toml`, most of a CI run, which took 46 to 65 minutes on 8 cores in the last three CI runs that ran every testbench |
 | `bash .ci/run` | Everything CI does |
 
 Figures that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
