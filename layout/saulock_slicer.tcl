@@ -7,24 +7,11 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 proc draw_saulock_slicer {} {
     set units_before [lindex [units] 0]
     units microns
-
-    # The cell is created in memory rather than loaded, so that a stale
-    # file of an earlier run is never read back. A second call in one
-    # session starts from an empty cell.
-    if {[cellname list exists saulock_slicer] eq "0"} {
-        cellname create saulock_slicer
-    }
-    load saulock_slicer
-    box -100um -100um 100um 100um
-    select area
-    delete
-    select clear
+    draw::fresh saulock_slicer
 
     # ------------------------------------------------------------------
     # Helpers
     # ------------------------------------------------------------------
-
-    set number {{value} { format %.3f $value }}
 
     # Vias are only collected here and painted at the end, because a
     # wire or pad painted over a cut replaces it.
@@ -343,11 +330,7 @@ proc draw_saulock_slicer {} {
             $right_edge [expr {$track_out + 0.2}]]
     set index 0
     foreach {name x1 y1 x2 y2} $ports {
-        incr index
-        box [apply $number $x1]um [apply $number $y1]um \
-            [apply $number $x2]um [apply $number $y2]um
-        label $name c metal2
-        port make $index
+        draw::pin $name [incr index] metal2 $x1 $y1 $x2 $y2
     }
 
     select clear
