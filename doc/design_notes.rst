@@ -536,7 +536,15 @@ lockedge 39.2 (3, 13.8 at most), sleep 35.9 (15.2 at most), core 7.7,
 prescaler 5.0, stability and startup 0.1, in all 324.1, and 2.2 for the
 core configuration's testbench. Every row's figure at every corner in
 that run equals the one of the run of b5d8fa1 (doc/results.md,
-generated from each run, did not change).
+generated from each run, did not change). Commit 5ab3e4c changed only
+how the slicer's layout script empties its cell and places its ports
+(the GDS of the slicer and the core had the same shapes and labels, and
+the merged extracted core was the same file apart from its comment
+lines). Its clean-clone CI run took 48 minutes: wakeup 74.9, calibration
+102.6, lockrange 64.0 (22.1 at most), lockedge 41.2, sleep 40.2, core
+8.3, prescaler 5.3, stability and startup 0.2, in all 336.7, and 2.4 for
+the core configuration's testbench, with every row's figure at every
+corner the same as in the run of 71d89c7.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------

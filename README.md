@@ -132,7 +132,7 @@ The targets are listed in the following table.
 | `make crossings` | Each block's shortest testbench and the calibration at both band edges at the crossings of the ranges, the whole circuit at the slow, cold crossing with low resistors and capacitors, and a second wake-up; results in `doc/crossings.rst` |
 | `make layout-plot` | PNGs of the drawn core and bank from their GDS with KLayout |
 | `make results RUN="..."` | `doc/results.md`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
-| `make signoff` | `signoff run signoff/saulock.toml`, most of a CI run, which took 46 to 65 minutes on 8 cores in the last three CI runs that ran every testbench |
+| `make signoff` | `signoff run signoff/saulock.toml`, most of a CI run, which took 46 and 48 minutes on 8 cores in the clean-clone CI runs of commits 71d89c7 and 5ab3e4c |
 | `bash .ci/run` | Everything CI does |
 
 Figures that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
