@@ -7,7 +7,7 @@ CONFIG  := signoff/saulock.toml
 RTL     := rtl/saulock_sar.sv
 BUILD   := build
 
-.PHONY: all logic gates layout extracted layout-plot results test crossings wakeup signoff clean
+.PHONY: all logic gates layout extracted layout-plot results test crossings wakeup latecarrier signoff clean
 
 all: logic gates layout extracted
 
@@ -124,9 +124,22 @@ crossings: logic layout extracted
 	    > $(BUILD)/crossings/rewake-tt.log 2>&1 || status=1; \
 	grep -h "^row" $(BUILD)/crossings/*.log; exit $$status
 
-wakeup: logic
-	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
-	gnuplot -e "folder='$(BUILD)/signoff/saulock.sim.wakeup/spec/wakeup/tt_fin_915e6'" scripts/wakeup_plot.gp
+# One wake-up at tt and 915 MHz, plotted. Every row of the wakeup
+# testbench is set to 915 MHz and 150 mV, so that all share one run.
+WAKEUP_RUN := $(BUILD)/wakeup
+
+wakeup: logic extracted
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt --at fin=915e6 --at vin=0.15 --out $(WAKEUP_RUN) -j 1
+	folders=$$(ls -d $(WAKEUP_RUN)/spec/wakeup/tt*/); \
+	test $$(echo $$folders | wc -w) -eq 1 || { echo "expected one wake-up run, found: $$folders"; exit 1; }; \
+	gnuplot -e "folder='$$folders'" scripts/wakeup_plot.gp
+
+# The whole circuit at tt with a 928 MHz carrier that starts at 400 ns,
+# inside the second step of a search that runs from en, judged from the
+# carrier's start. Not part of CI; the result goes to doc/no_carrier.rst.
+latecarrier: logic extracted
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt --at fin=928e6 --at vin=0.15 --at carrier_start=400e-9 \
+	    --out $(BUILD)/latecarrier -j 1
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -9,8 +9,8 @@ set tolerance 1e-4
 
 # The carrier steps outward from 3% in steps of 0.75%, and the figure is
 # the last step held before the first one lost. Only when 3% is lost does
-# a second run step up from 0.75%. benches/lockedge.tcl finds the edge
-# of the holding range itself.
+# a second run step up from 0.75%. At the code for 915 MHz the edge of
+# the holding range itself is found too, by a finer ladder from 4.5%.
 set steps {3.0 3.75 4.5 5.25}
 set below {0.75 1.5 2.25}
 
@@ -51,5 +51,23 @@ foreach {target code} [corerun::codes {902e6 915e6 928e6} $vin] {
         }
         puts $words
         puts [format "lock_%s_pct = %.4g" $side [expr {[llength $inside] ? [lindex $inside end] : 0.0}]]
+    }
+
+    # edge of the holding range
+    if {$target != 915e6} {
+        continue
+    }
+    foreach {side sign} {low -1 high 1} {
+        lassign [corerun::edge $code $centre $sign $vin] edge size
+        set words "lock edge code $code, $side side, carrier stepped outward by 0.25% from 4.5%:"
+        if {$edge >= 15.0} {
+            append words " held every step to 15%"
+        } elseif {$edge == 0.0} {
+            append words " lost before 4.5%"
+        } else {
+            append words " held at [format %.4g $edge]%, slipped at [format %.4g [expr {$edge + 0.25}]]%"
+        }
+        puts "$words, least |I| + |Q| while locked [format %.3g $size]"
+        puts [format "lock_edge_%s_pct = %.4g" $side $edge]
     }
 }

@@ -4,7 +4,8 @@
 
 vdd vdd 0 {vdd}
 xen en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-vsrc carrier 0 sin(0 {vin} {fin})
+.param carrier_start=0
+vsrc carrier 0 sin(0 {vin} {fin} {carrier_start})
 rsrc carrier rf_in 300
 
 xdut vdd 0 en rf_in ind_p ind_n clk_out cal_done saulock

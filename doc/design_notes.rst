@@ -159,6 +159,60 @@ over the eight mismatch samples at 915 MHz, against +0.99 to +1.02%
 before. Only one of the fourteen is below zero, so the search still
 leans to the fast side at ss and ff.
 
+3.6 Calibrated on the tank's own signal
+---------------------------------------
+
+With the carrier source at 0 V, the whole circuit of commit 8e1d27a
+calibrated anyway at tt and ff: cal_done rose at 1074 and 1007 ns and
+injection turned on, with code 31 at tt and clk_out at 818.5 MHz. The
+injection pair's gate-drain capacitance couples the tank onto rf_in
+through the 1 pF coupling capacitor, although its tail is off, and the
+carrier slicer squares what arrives. The logic then ran on a quarter of
+the tank's own frequency and counted the tank against itself, which
+reads 128 in every step, so every bit was kept. At ss the slicer did not
+square the 10 mV that reached it, and the logic never left reset
+(nocarrier testbench with the logic of that commit, signoff sim at tt,
+ss and ff).
+
+The leak measured at rf_in in the same testbench, peak to peak, is
+22 mV at tt and 27 mV at ff while the tank starts, then 15 and 22 mV
+at code 0 and 10 and 15 mV at code 16, and 10 mV at ss. A threshold in
+the carrier slicer was not chosen. The slicer is the cell of the drawn
+oscillator slicer, the leak grows with the tank's swing, and a threshold
+above 22 mV would eat into the margin of the 100 mV carrier of the
+stretch row at every corner. The logic can instead tell the leak by its
+frequency, which follows the code while a carrier's does not.
+
+The check windows now run at code 0 instead of code 16, and the last
+one's count is kept. Against a carrier, four times that count exceeds
+the first step's count at code 16 by at least 14, because code 0 runs
+12 to 14% faster at every corner (the least is at ss and at the fast
+crossing with high resistors and capacitors, at 928 MHz). Counted
+against itself the tank reads 32 and 128, give or take one each, so
+the two agree within 5. Below a difference of 10 the search starts
+again from the check windows, with injection off, the carrier slicer on
+and cal_done low. A check count of 63 or more is taken as a carrier,
+since only a tank at more than twice the clock reads it.
+
+A carrier that arrives during the search meets a first step whose bit
+was counted on the leak and is then thrown away, or a first step that
+it enters part way. A window entered part way reads between 128 and the
+carrier's own count, so the search goes on only when that count is well
+below 128, where the carrier alone drops the bit too. In both cases
+every kept bit is decided on the carrier. The test costs no time against
+a carrier present from en, since only the code of the check windows
+moved. The logic grew from 147 to 206 cells (6 flip-flops for the kept
+count), which made the sleep testbench at tt about a third slower
+(17.0 against 12.5 minutes, section 5.6).
+
+The logic's Icarus test clocks the logic from the tank's own signal
+while no carrier above the leak is present. On the logic of commit
+8e1d27a it fails the no-carrier cases at the three corners' tanks, a
+5 mV carrier, a carrier lost at 100 ns, and the arrival sweeps at 902
+and 928 MHz (16 to 29 of 65 arrivals within one code, the rest off by
+up to 26 codes). On the mended logic every case passes, at RTL and on
+the synthesised netlist.
+
 4. Oscillator and bank
 ======================
 

@@ -30,6 +30,7 @@ module saulock_sar (
   localparam logic [7:0] CountCentre  = 8'd128;
   localparam logic [7:0] CountRunning = 8'd24;
   localparam logic [7:0] CountFirst   = 8'd96;
+  localparam logic [8:0] CarrierGap   = 9'd10;
 
   localparam logic [4:0] FirstTrial   = 5'b10000;
 
@@ -74,6 +75,9 @@ module saulock_sar (
   logic [3:0] tries;
   logic       again;
   logic       retry;
+  logic       absent;
+  logic       restart;
+  logic [5:0] reference;
   logic [5:0] close;
 
   // Window events, by the phase that the clk edge ends
@@ -90,6 +94,21 @@ module saulock_sar (
                ? (count < CountRunning) && (tries != LastCheck)
                : (trial == FirstTrial) && (count < CountFirst) && (tries != LastRepeat);
 
+  // Carrier test. The check windows run at code 0 and the first step at
+  // code 16, some 13% lower. Against a real carrier the first step reads
+  // at least 14 below four times the last check count. A clock squared
+  // from the tank's own leak at rf_in counts the tank against itself, the
+  // two agree within 5, and the search starts again. A check count of 63
+  // or more, the tank at twice the clock, can only come from a carrier.
+  assign absent = (state == Search) && (trial == FirstTrial) && !retry && (reference != 6'h3f)
+               && ({1'b0, count} + CarrierGap > {1'b0, reference, 2'b00});
+
+  // Written at every check window's read before the search can use it,
+  // so it needs no reset.
+  always_ff @(posedge clk)
+    if (state == Check && phase == close + 6'd2)
+      reference <= (count[7:6] != 2'b00) ? 6'h3f : count[5:0];
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state    <= Start;
@@ -97,6 +116,7 @@ module saulock_sar (
       trial    <= FirstTrial;
       tries    <= '0;
       again    <= 1'b0;
+      restart  <= 1'b0;
       code     <= '0;
       win      <= 1'b0;
       clr      <= 1'b1;
@@ -112,7 +132,6 @@ module saulock_sar (
           if (phase == StartClocks - 6'd1) begin
             state <= Check;
             phase <= '0;
-            code  <= FirstTrial;
           end
         end
 
@@ -126,8 +145,9 @@ module saulock_sar (
 
           // read
           if (phase == close + 6'd2) begin
-            again <= retry;
-            if (state == Search && !retry && count < CountCentre)
+            again   <= retry;
+            restart <= absent;
+            if (state == Search && !retry && !absent && count < CountCentre)
               code <= code & ~trial;
           end
 
@@ -137,9 +157,14 @@ module saulock_sar (
             clr   <= 1'b1;
             if (again) begin
               tries <= tries + 4'd1;
+            end else if (restart) begin
+              state <= Check;
+              tries <= '0;
+              code  <= '0;
             end else if (state == Check) begin
               state <= Search;
               tries <= '0;
+              code  <= FirstTrial;
             end else if (trial[0]) begin
               state    <= Done;
               inj_en   <= 1'b1;

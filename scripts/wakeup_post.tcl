@@ -8,6 +8,12 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.8}]
 set hold_start 1.5e-6
 
+# A carrier that starts after en, in seconds, is the wake-up's start.
+set carrier_start [expr {[llength $argv] > 0 ? [lindex $argv 0] : 0.0}]
+if {![string is double -strict $carrier_start] || $carrier_start < 0} {
+    error "carrier start '$carrier_start' is not a time"
+}
+
 # columns: clk_out, carrier source, en, supply current, tank, window
 set waves [lockmeas::read_wrdata [file join $folder wakeup.txt] 6]
 lassign [dict get $waves 0] times clock
@@ -17,19 +23,20 @@ lassign [dict get $waves 3] - supply
 lassign [dict get $waves 4] - tank
 lassign [dict get $waves 5] - window
 
-# A run with a second wake-up is judged from the last rise of en, with
-# its hold window moved on by as much.
+# A run with a second wake-up is judged from the last rise of en, and a
+# late carrier from its start, with the hold window moved on by as much.
 set enable_edges [lockmeas::crossings $times $enable [expr {$vdd / 2}] rise]
 if {[llength $enable_edges] == 0} {
     error "en never rises"
 }
 set enable_time [lindex $enable_edges end]
-set hold_start [expr {$hold_start + $enable_time - [lindex $enable_edges 0]}]
+set start_time [expr {max($enable_time, $carrier_start)}]
+set hold_start [expr {$hold_start + $start_time - [lindex $enable_edges 0]}]
 set clock_rise [lockmeas::crossings $times $clock [expr {$vdd / 2}] rise]
 set clock_fall [lockmeas::crossings $times $clock [expr {$vdd / 2}] fall]
 set carrier_rise [lockmeas::crossings $times $carrier 0.0 rise]
 
-set result [lockmeas::figures $clock_rise $clock_fall $carrier_rise $enable_time $hold_start]
+set result [lockmeas::figures $clock_rise $clock_fall $carrier_rise $start_time $hold_start]
 
 # supply: mean over the hold window, energy from en to lock
 set charge_hold 0.0
@@ -43,7 +50,7 @@ foreach time [lrange $times 1 end] value [lrange $supply 1 end] {
     if {$previous_time >= $hold_start} {
         set charge_hold [expr {$charge_hold + $area}]
     }
-    if {$locked_at ne "" && $previous_time >= $enable_time && $time <= $locked_at} {
+    if {$locked_at ne "" && $previous_time >= $start_time && $time <= $locked_at} {
         set charge_wake [expr {$charge_wake + $area}]
     }
     set previous_time $time

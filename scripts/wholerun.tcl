@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------
+# wholerun.tcl  whole-circuit runs for the command benches
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] corerun.tcl]
+source [file join [file dirname [info script]] lockmeas.tcl]
+
+namespace eval wholerun {}
+
+# The whole circuit in the testbench of benches/saulock_testbench.spice,
+# with en rising at 20 ns and the carrier of fin and vin starting at
+# start seconds. The lines of body follow: analysis, saves and control.
+proc wholerun::deck {title fin vin start body} {
+    set root $corerun::root
+    set folder [corerun::setting SIGNOFF_DIR .]
+    set netlist [corerun::setting SIGNOFF_NETLIST {}]
+    set lines [list "* $title" \
+        ".include \"[corerun::setting SIGNOFF_HEADER {}]\"" \
+        ".include \"$netlist\""]
+
+    # the core's schematic only where the sign-off netlist lacks the core
+    set files {cells/saulock_bias.spice cells/saulock.spice benches/saulock_inductor.spice benches/saulock_testbench.spice}
+    if {![corerun::core_in $netlist]} {
+        lappend files cells/saulock_core.spice
+    }
+    foreach file $files {
+        lappend lines ".include \"$root/$file\""
+    }
+
+    # after the testbench, whose defaults they replace
+    lappend lines ".param fin=$fin vin=$vin carrier_start=$start" \
+        [corerun::cosim_logic $folder] \
+        "ven en_drive 0 pwl(0 0 20n 0 20.1n {vdd})"
+    return [join [concat $lines $body] \n]
+}
+
+# The nets that windows reads, in its order, for .save and wrdata.
+proc wholerun::window_nets {} {
+    return "v(xdut.osc_clk) v(xdut.win) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)"
+}
+
+# The code and the slicer edges counted in every window of the search,
+# from a wrdata file of window_nets, and the code at the end of the file.
+# Returns {final windows}, where windows holds {open close code edges}
+# for each window, in seconds. The prescaler's window gate decides at
+# the slicer's rising edge, so rising edges are counted.
+proc wholerun::windows {path vdd} {
+    set waves [lockmeas::read_wrdata $path 7]
+    lassign [dict get $waves 0] times clock
+    lassign [dict get $waves 1] - window
+    set half [expr {$vdd / 2}]
+    set opens [lockmeas::crossings $times $window $half rise]
+    set closes [lockmeas::crossings $times $window $half fall]
+    set rises [lockmeas::crossings $times $clock $half rise]
+
+    set levels {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend levels [lindex [dict get $waves [expr {6 - $bit}]] 1]
+    }
+    set code_at {{times levels half time} {
+        set index [lsearch -sorted -real -bisect $times $time]
+        set code 0
+        foreach bit $levels {
+            set code [expr {2 * $code + ([lindex $bit $index] > $half)}]
+        }
+        return $code
+    }}
+
+    set found {}
+    foreach open $opens close $closes {
+        if {$close eq ""} {
+            error "$path: a window opened at $open never closed"
+        }
+        set edges 0
+        foreach rise $rises {
+            if {$rise > $open && $rise <= $close} {
+                incr edges
+            }
+        }
+        lappend found [list $open $close [apply $code_at $times $levels $half $open] $edges]
+    }
+    return [list [apply $code_at $times $levels $half [lindex $times end]] $found]
+}
+
+# Prints the windows of wholerun::windows, one line each, and returns the
+# final code.
+proc wholerun::report {path vdd} {
+    lassign [windows $path $vdd] final found
+    foreach window $found {
+        lassign $window open close code edges
+        puts [format "window %.1f to %.1f ns: code %2d, %d slicer edges" [expr {1e9 * $open}] [expr {1e9 * $close}] \
+            $code $edges]
+    }
+    return $final
+}
+
+# Free-running error at the calibrated code and, where asked, at the
+# middle code before calibration, from core runs with injection off.
+proc wholerun::free_running {code fin vin spread} {
+    lassign [corerun::frequency $code $fin $vin] chosen
+    puts [format "cal_free_mhz = %.6g" [expr {$chosen / 1e6}]]
+    puts [format "cal_error_pct = %.4g" [expr {100.0 * ($chosen - $fin) / $fin}]]
+    if {$spread} {
+        lassign [corerun::frequency 16 $fin $vin] middle
+        puts [format "spread_pct = %.4g" [expr {100.0 * ($middle - $fin) / $fin}]]
+    }
+}
