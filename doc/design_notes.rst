@@ -643,11 +643,12 @@ read steadily. All runs are on the extracted core at tt, at code 14
 - The same ladder with 330 ns steps from 6% below the centre again held
   at 7.00% and slipped at 7.25%, so a step of 110 ns is long enough.
 
-The lockedge testbench (benches/lockedge.tcl) runs that ladder at the
-code for 915 MHz on each side at every corner (corerun::edge), and
-prints the last step held as lock_edge_low_pct and lock_edge_high_pct,
-which the project reports as stretch rows. The stepped lockrange run to
-5.25% stays for the 3% row at the three codes.
+The ladder ran first in a testbench of its own (lockedge) at the code
+for 915 MHz on each side at every corner (corerun::edge), and printed the
+last step held as lock_edge_low_pct and lock_edge_high_pct, which the
+project reports as stretch rows. It is now part of the lockrange command
+(section 5.14). The stepped lockrange run to 5.25% stays for the 3% row
+at the three codes.
 
 In the CI run of commit 9e73fd7 the ladder at ss below the centre held
 every step to 15%, with \|I\| + \|Q\| down to 0.0003. Past the edge the
@@ -692,6 +693,40 @@ merged netlist gave the same figures to the printed digits (1025.3 /
 signoff/saulock.toml) in 2.1 minutes. make extracted builds it, and
 both configurations name it as the core's extracted netlist, which
 sign-off matches against the schematic.
+
+5.14 One run for wake-up and calibration
+----------------------------------------
+
+The calibration testbench ran the whole circuit to cal_done at both band
+edges at every corner, though the wake-up runs at the same conditions
+calibrate on their way to lock. The wakeup testbench is now a command
+(benches/wakeup.tcl) that runs the whole circuit through the hold
+window, prints the wake-up figures with scripts/wakeup_post.tcl and the
+code of every window of the search, and then runs the core at the
+calibrated code and at the middle code with injection off, for the
+calibration rows at the band edges. The 915 MHz runs skip the core runs,
+since no row asks for them there. The calibration testbench keeps only
+the eight mismatch samples at 915 MHz. Both commands write their
+whole-circuit deck through scripts/wholerun.tcl. At tt and 928 MHz the
+command gave the figures of the two runs it replaces (code 11,
++0.1828% at the code, -3.087% at the middle code), with a wake-up of
+984.5 ns against 978.1 ns. The whole-circuit run took 10.5 minutes and
+each core run 1.0 minute (signoff sim, tt, with seven other runs on the
+machine).
+
+The lock-range edge ladder ran in its own command, whose rows are the
+project's and so started after every locked row and set the end of CI.
+The lockrange command now runs the two ladder runs after the stepped runs
+at the code for 915 MHz and shares the runs that find the codes and that
+centre. At tt it gave the same figures as the two commands before (5.25%
+at every code and side, edge 7.00% below and 6.25% above) in 32.6
+minutes (signoff sim, tt, with up to seven other runs on the machine).
+
+The nocarrier testbench runs the whole circuit for 1.3 us with the
+carrier source at 0 V. It took 8.3, 6.8 and 9.0 minutes at tt, ss and ff
+(signoff sim, three corners side by side with four other runs). At ss
+the leak is never squared and the logic stays in reset, which costs
+less.
 
 6. Layout
 =========

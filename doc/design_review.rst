@@ -57,7 +57,7 @@ the schematic unless the extracted core is named.
        range measured at the codes for 902, 915 and 928 MHz.
      - ``lockrange`` at every corner with the disabled carrier slicer on
        rf_in: 5.25% or more on each side at tt, ss and ff. At the code for
-       915 MHz the ``lockedge`` testbench steps the carrier outward by
+       915 MHz the same testbench then steps the carrier outward by
        0.25% until the core slips: at tt on the extracted core it held
        7.00% below and 6.25% above the centre (design notes 5.11). ``wakeup``
        printed the carrier at the injection gate while the core was a
@@ -162,3 +162,83 @@ held for the plan as it stood.
        rf_in and feeds the core from saulock_bias.
      - ``lockrange`` at every corner (locked rows lockrange_low and
        lockrange_high).
+
+3. Third review
+===============
+
+A whole-circuit run with the carrier source at 0 V found the first case
+below, which no testbench of the specification could see, because each
+of them has a carrier. A reading of the specification, the plan and the
+work still to come then raised the other four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 1
+     - With no carrier the carrier slicer squared the tank's own signal,
+       coupled onto rf_in through the injection pair, and the search
+       counted the tank against itself. cal_done rose at 1074 ns at tt
+       with code 31 and clk_out at 818.5 MHz.
+     - serious
+     - The check windows run at code 0 and the first step at code 16. A
+       first step that reads within 10 of four times the last check
+       count starts the search again, with injection off and cal_done
+       low (design notes 3.6). No analog block changed.
+     - ``nocarrier`` testbench, whole circuit to 1.3 us with the carrier
+       source at 0 V, with the project's rows nocarrier_cal_done and
+       nocarrier_injection at tt, ss and ff. The logic's Icarus test
+       holds the same for 6 us at the three corners' tanks and with a
+       5 mV carrier (``make test``).
+   * - 2
+     - A carrier that arrives during the search met bits already decided
+       on the tank's own signal. By the search's rule a 928 MHz carrier
+       arriving at 400 ns at tt ends near code 16, about 2.8% low, and
+       still locks. The logic's Icarus test with the tt tank ends there
+       for arrivals from 340 to 500 ns, against code 12 from en.
+     - serious
+     - The same test. No bit counted on the leak survives it, and a
+       first step that the carrier enters part way is kept only where
+       the carrier alone drops the bit as well.
+     - The logic's Icarus test sweeps the arrival from 20 to 1300 ns in
+       steps of 20 ns at 902 and 928 MHz, with the tanks of tt, ss and
+       ff, and each of the 390 arrivals ends within one code of the code
+       from en. ``make latecarrier`` runs the whole circuit at tt with
+       the 928 MHz carrier from 400 ns (doc/no_carrier.rst).
+   * - 3
+     - The logic's Icarus test took its clock from the carrier alone, so
+       with no carrier the logic never left reset and a no-carrier case
+       passed on the logic that had calibrated itself on transistors.
+     - serious
+     - The test's carrier slicer follows the carrier when it is above
+       the leak (10 mV) and the tank while it is not.
+     - Run against the logic of commit 8e1d27a, the test fails the
+       no-carrier, weak-carrier, lost-carrier and arrival cases; it
+       passes on the mended logic, at RTL and as synthesised (design
+       notes 3.6). The real-number model's slicer is not built yet.
+   * - 4
+     - CI cost. Project rows start only after every locked row, so the
+       lock-range edge ladder started last and set the end of CI, and
+       the band-edge calibration was run twice, once in the wake-up runs
+       and once in its own.
+     - serious
+     - The locked rows run longest first. The band-edge calibration rows
+       read the wake-up runs, whose command also runs the core at the
+       calibrated and the middle code. The edge ladder is part of the
+       lockrange command and shares its code and centre runs.
+     - The clean-clone CI run's time and testbench minutes (design notes
+       5.10). The model bench's limit of 21 CPU minutes a corner waits
+       for the model (pending).
+   * - 5
+     - A circuit fault planted in the bank's schematic cannot move the
+       model, because the model's block runs simulate the extracted
+       core and a patched schematic fails the extraction's match.
+     - moderate
+     - The model-moving fault goes into a block that stays schematic,
+       such as the reference's injection mirror.
+     - Pending with the model (fault_circuit_model).

@@ -95,7 +95,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, and the l
 | saulock_slicer | saulock_slicer.spice | AC-coupled resistive-feedback inverter, full-swing stages, power gating |
 | saulock_prescaler | saulock_prescaler.spice | Two TSPC divide-by-two stages counting up, with enable, window gate and clear |
 | saulock_core | saulock_core.spice | Oscillator, bank, oscillator slicer and the clock driver |
-| saulock_sar | rtl/saulock_sar.sv | Reset synchroniser, oscillator check, five-step search, cycle counter |
+| saulock_sar | rtl/saulock_sar.sv | Reset synchroniser, oscillator check at code 0, carrier test, five-step search, cycle counter |
 | saulock | saulock.spice | Whole circuit |
 
 The core (oscillator, bank, oscillator slicer and the kit's clkbuf_8) is drawn by Magic Tcl scripts under `layout/` from the kit's device generators: one script a subcell, `layout/saulock_core.tcl` for the assembly and `layout/draw.tcl` for the drawing helpers they share. The cross pair and the injection pair are interdigitated in common centroid with dummies, the bank is a 7 by 5 array of its unit cell with bit 4 on the rim, bit 0 at the centre and a ring of dummy units, and the tank runs symmetrically on metal4 from the bank's pins to the oscillator's. `signoff/saulock_core.toml` checks the core and each subcell with DRC, LVS and C-only extraction and judges the core's duty row on its extracted netlist. Every whole-circuit run and the calibration and lockrange commands of `signoff/saulock.toml` simulate the extracted core; the reference, the carrier slicer and the prescalers stay schematics. The core below (273.5 by 202.9 um, 55,480 um2) and its bank (197.0 by 114.4 um) were plotted by `scripts/layout_plot.py`, the script of `make layout-plot`, from the GDS that `make layout` drew in the clean-clone CI run of commit 71d89c7.
@@ -128,7 +128,8 @@ The targets are listed in the following table.
 | --- | --- |
 | `make` | Compiles the RTL for d_cosim, checks that the committed gate-level netlist matches a fresh synthesis, draws the layouts into `build/layout/` and writes the core's extracted netlist with its parallel fingers merged (`build/layout/saulock_core_merged.spice`) |
 | `make test` | The project's tests: the measurement scripts on generated signals, and the logic's own Icarus test |
-| `make wakeup` | One wake-up at tt and 915 MHz, plotted to `doc/wakeup_tt_915.png` |
+| `make wakeup` | Builds the logic and the extracted core, then runs one wake-up at tt and 915 MHz and plots it to `doc/wakeup_tt_915.png` (WAKEUP_MINUTES minutes on a fresh clone) |
+| `make latecarrier` | One wake-up at tt with a 928 MHz carrier that starts at 400 ns, inside the search; results in `doc/no_carrier.rst` |
 | `make crossings` | Each block's shortest testbench and the calibration at both band edges at the crossings of the ranges, the whole circuit at the slow, cold crossing with low resistors and capacitors, and a second wake-up; results in `doc/crossings.rst` |
 | `make layout-plot` | PNGs of the drawn core and bank from their GDS with KLayout |
 | `make results RUN="..."` | `doc/results.md`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
