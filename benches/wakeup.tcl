@@ -48,7 +48,8 @@ puts "final_code = $code"
 # Free-running error at the calibrated code and the middle code
 # ----------------------------------------------------------------------
 
-# The calibration rows ask for the band edges only.
-if {$fin != 915e6} {
-    wholerun::free_running $code $fin $vin 1
-}
+# The calibration rows judge the band edges only, but every wake-up
+# prints its calibration error (one core run), so that a run at 915 MHz
+# alone, as in make wakeup, measures each row that it is judged on. The
+# spread at the middle code is printed at the band edges only.
+wholerun::free_running $code $fin $vin [expr {$fin != 915e6}]

@@ -704,8 +704,12 @@ calibrate on their way to lock. The wakeup testbench is now a command
 window, prints the wake-up figures with scripts/wakeup_post.tcl and the
 code of every window of the search, and then runs the core at the
 calibrated code and at the middle code with injection off, for the
-calibration rows at the band edges. The 915 MHz runs skip the core runs,
-since no row asks for them there. The calibration testbench keeps only
+calibration rows at the band edges. At 915 MHz it runs the core at the
+calibrated code only: no row judges that figure there, but ``make
+wakeup`` runs the command at 915 MHz alone, and signoff sim then judges
+the band-edge calibration row at that carrier and exits non-zero on a
+row that printed nothing (seen on a fresh clone, where the plot was not
+drawn). The calibration testbench keeps only
 the eight mismatch samples at 915 MHz. Both commands write their
 whole-circuit deck through scripts/wholerun.tcl. At tt and 928 MHz the
 command gave the figures of the two runs it replaces (code 11,
