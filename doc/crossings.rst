@@ -12,6 +12,15 @@ capacitors at 0 C and 1.62 V, and fast devices with low ones at 70 C and
 ``make crossings`` runs with ``signoff sim`` through
 ``tests/crossings/saulock_crossings.toml``. They are not part of CI.
 
+The runs below were made before commit edf5b98, which moved the logic's
+check windows from code 16 to code 0 and added the restart of a search
+that counts the tank against itself (design notes 3.6). With a carrier
+present from en the steps keep their order and their windows, and the
+wake-up at tt and 928 MHz moved from 978.1 to 984.5 ns with the same
+code (design notes 5.14). The crossings were not run again after that
+change, so the whole-circuit figures below are those of the earlier
+logic.
+
 .. list-table::
    :header-rows: 1
 

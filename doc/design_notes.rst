@@ -213,6 +213,19 @@ and 928 MHz (16 to 29 of 65 arrivals within one code, the rest off by
 up to 26 codes). On the mended logic every case passes, at RTL and on
 the synthesised netlist.
 
+With a carrier from en, the codes moved in two places between the
+clean-clone CI run of commit 71d89c7 and those of commits 67381fd and
+c1abff5. At tt and 902 MHz the code went from 15 (+0.35% at the code)
+to 16 (-0.31%), and the eight mismatch samples at 915 MHz, which had
+ended on codes from -0.54 to +0.15% off, now all end on code 13, +0.11
+to +0.15% off. The check windows at code 0 leave the tank at another
+phase when the first step opens, and a window that counts 128 or 129
+decides a bit on such a tie (section 3.5); this was not traced run by
+run. Every other code stayed as it was, and the wake-up times moved by
+14 ns at most (999 to 1013 ns at ff and 902 MHz), as the pull-in after
+cal_done starts from whatever phase the carrier and the tank have there
+(section 5.8).
+
 4. Oscillator and bank
 ======================
 
@@ -600,6 +613,32 @@ lines). Its clean-clone CI run took 48 minutes: wakeup 74.9, calibration
 the core configuration's testbench, with every row's figure at every
 corner the same as in the run of 71d89c7.
 
+The clean-clone CI run of commit 67381fd, with the mended logic, the
+wakeup command that also gives the band-edge calibration rows, the lock
+edge inside the lockrange command and the nocarrier testbench, took 48
+minutes with nothing else on the machine: lockrange 94.3 (3 runs, 32.1
+at most), wakeup 99.5 (8, 14.5 at most), sleep 60.5 (3, 23.2 at most),
+calibration 57.2 (8 mismatch samples, 7.5 at most), nocarrier 23.2 (3,
+8.6 at most), core 8.1, prescaler 5.2, stability and startup 0.1, in all
+348.1, and 2.6 for the core configuration's testbench. The nocarrier
+runs started 37 to 38 minutes into sign-off and ended it at 46.8
+minutes. Section 5.15 gives what was changed: every run now uses the
+KLU solver. The clean-clone CI run of commit c1abff5, which differs from
+67381fd in that alone, took 32 minutes with nothing else on the machine,
+31.5 of them in the spec check of signoff/saulock.toml: wakeup 73.5
+(8 runs, 9.6 at most), lockrange 73.3 (3, 25.2 at most), calibration
+46.4 (8, 6.2 at most), sleep 24.9 (3, 9.6 at most), nocarrier 18.4 (3,
+6.4 at most), core 6.5, prescaler 4.6, stability and startup 0.1, in
+all 247.7, and 1.9 for the core configuration's testbench. The
+lockrange runs, which start first, ended at 25 minutes, and the
+nocarrier runs, from 24 to 31 minutes in, ended the spec check with the
+prescaler runs. Every row's figure equals that of the run of 67381fd to
+the fourth digit, except the sleep current (0.01867, 0.01635 and
+0.04764 uA at tt, ss and ff, against 0.01864, 0.01546 and 0.04660 uA),
+the locked error at ff and 902 MHz (7.9e-5 against 1.0e-4%) and the
+leak at ff (21.74 against 21.75 mV). On a machine with 2 cores the 247.7 minutes would take about
+124 minutes, more than the 120 that CI is given there.
+
 5.11 Search for the edge of the lock range
 ------------------------------------------
 
@@ -731,6 +770,49 @@ carrier source at 0 V. It took 8.3, 6.8 and 9.0 minutes at tt, ss and ff
 (signoff sim, three corners side by side with four other runs). At ss
 the leak is never squared and the logic stays in reset, which costs
 less.
+
+5.15 Matrix solver
+------------------
+
+The clean-clone CI run of commit 67381fd took 48 minutes (section 5.10),
+over the 45 that the issue on operation without a carrier allows. The
+sleep testbench had grown to 60.5 minutes of runs (23.2 at ff), since
+the logic grew to 206 kit cells, and the nocarrier runs, whose rows are
+the project's and so start after every locked row, began 37 to 38
+minutes in and ended the run.
+
+A 20 ps step ceiling in the whole-circuit decks, in place of 10 ps, was
+tried first, in a scratch clone with signoff sim. It failed: ngspice
+stopped with "time reversal ... in Icarus Shim VPI" in the nocarrier run
+at tt and the wake-up run at ss and 902 MHz, because the co-simulated
+logic cannot take the larger steps that the solver then rejects. The
+nocarrier run at ff that did finish saved only a third. A 20 ps ceiling
+in the sleep testbench, which runs the logic as kit cells and steps up to
+1 ns, made it slower (2216 against 1032 s of analysis at tt), with 36,088
+accepted steps against 6,867.
+
+The accounting of ngspice (option acct) on the sleep testbench at tt
+showed 50,043 Newton iterations over 6,867 accepted steps, with 532 s of
+device evaluation and 324 s of matrix factoring in 996 s. The ngspice 45
+on this machine is built with KLU, but the runs below show that it
+factored with its older sparse solver when no option named one. The
+first 40 ns of the same deck took 14.5 s with option klu and 32.4 s with
+option sparse, with the same 319 steps and the same clk_out to seven
+digits, and the first 200 ns of the nocarrier deck at tt took 38.9 s
+with klu, 47.8 s with sparse and 45.0 s with neither, with the same
+steps and the same supply current (plain ngspice runs, side by side).
+
+Every run now uses KLU ([spice] options of both configurations). With
+signoff sim at tt (five runs side by side, against eight in the CI run
+of 67381fd), the sleep testbench took 477 s of analysis at tt and 571 s
+at ff, against 1198 and 1379 s in that CI run, and gave 0.01867 and
+0.04764 uA against 0.01864 and 0.04660 uA, inside the 4 nA that its
+method resolves (section 5.6). The wake-up at tt and 928 MHz gave every
+figure of the CI run to the printed digit (code 11, +0.1828%, wake-up
+984.5 ns, locked error 5.816e-6%), in 581 s against 866 s; the core
+testbench at tt gave the same swing, duty and peak gate-source voltage,
+and the nocarrier run at ff the same leak and current within 0.1%, in
+368 against 517 s.
 
 6. Layout
 =========

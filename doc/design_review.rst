@@ -120,9 +120,10 @@ the schematic unless the extracted core is named.
        reach with this tank swing.
      - moderate
      - Energy recomputed at about 4.6 nJ; the stretch row stays unmet.
-     - ``wakeup`` prints energy_nj: 2.57 nJ at tt and 915 MHz on the
-       extracted core in the clean-clone CI run of commit 71d89c7 (2.50 nJ
-       on the schematic in earlier runs), lower than the review's
+     - ``wakeup`` prints energy_nj: 2.60 nJ at tt and 915 MHz on the
+       extracted core in the clean-clone CI run of commit c1abff5 (2.57 nJ
+       in that of commit 71d89c7, before the check windows moved to code
+       0, and 2.50 nJ on the schematic in earlier runs), lower than the review's
        4.6 nJ because the reference and tail settle in tens of
        nanoseconds. The stretch row stays unmet.
 
@@ -192,9 +193,11 @@ work still to come then raised the other four.
        low (design notes 3.6). No analog block changed.
      - ``nocarrier`` testbench, whole circuit to 1.3 us with the carrier
        source at 0 V, with the project's rows nocarrier_cal_done and
-       nocarrier_injection at tt, ss and ff. The logic's Icarus test
-       holds the same for 6 us at the three corners' tanks and with a
-       5 mV carrier (``make test``).
+       nocarrier_injection at tt, ss and ff: both held at the three
+       corners in the clean-clone CI run of commit c1abff5
+       (doc/no_carrier.rst). The logic's Icarus test holds the same for
+       6 us at the three corners' tanks and with a 5 mV carrier
+       (``make test``).
    * - 2
      - A carrier that arrives during the search met bits already decided
        on the tank's own signal. By the search's rule a 928 MHz carrier
@@ -209,7 +212,9 @@ work still to come then raised the other four.
        steps of 20 ns at 902 and 928 MHz, with the tanks of tt, ss and
        ff, and each of the 390 arrivals ends within one code of the code
        from en. ``make latecarrier`` runs the whole circuit at tt with
-       the 928 MHz carrier from 400 ns (doc/no_carrier.rst).
+       the 928 MHz carrier from 400 ns: code 11, as from en, +0.18% at
+       that code, lock 1061 ns after the carrier's start
+       (doc/no_carrier.rst).
    * - 3
      - The logic's Icarus test took its clock from the carrier alone, so
        with no carrier the logic never left reset and a no-carrier case
@@ -231,9 +236,11 @@ work still to come then raised the other four.
        read the wake-up runs, whose command also runs the core at the
        calibrated and the middle code. The edge ladder is part of the
        lockrange command and shares its code and centre runs.
-     - The clean-clone CI run's time and testbench minutes (design notes
-       5.10). The model bench's limit of 21 CPU minutes a corner waits
-       for the model (pending).
+     - The clean-clone CI run of commit c1abff5 took 32 minutes on 8
+       cores with 247.7 minutes of testbench runs, against 48 minutes
+       for the same runs before every run used the KLU solver (design
+       notes 5.10 and 5.15). The model bench's limit of 21 CPU minutes a
+       corner waits for the model (pending).
    * - 5
      - A circuit fault planted in the bank's schematic cannot move the
        model, because the model's block runs simulate the extracted

@@ -38,9 +38,39 @@ rows are the project's own: cal_done and inj_en must stay below half
 the supply for the whole run (limit 0 crossings each), and the leak at
 rf_in and the supply current while the search repeats are printed as
 stretch rows. The figures below are from the clean-clone CI run of
-commit CI_COMMIT (``signoff run signoff/saulock.toml``).
+commit c1abff5 (``signoff run signoff/saulock.toml``).
 
-NOCARRIER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cal_done, highest
+     - inj_en, highest
+     - Leak at rf_in, peak to peak, 200 ns to 1.3 us
+     - Supply current, 300 ns to 1.3 us
+   * - tt, 1.8 V, 27 C
+     - 4.7 nV
+     - 0.40 mV
+     - 14.7 mV
+     - 1.49 mA
+   * - ss, 1.62 V, 0 C
+     - 3.3 nV
+     - 0.31 mV
+     - 10.2 mV
+     - 1.03 mA
+   * - ff, 1.98 V, 70 C
+     - 35.9 nV
+     - 0.48 mV
+     - 21.7 mV
+     - 1.99 mA
+
+Both rows hold at the three corners: neither output comes near half
+the supply. The supply current is that of the tank, the reference, the
+slicers and the prescalers while the search repeats (1.49 mA at tt,
+against 1.99 mA for a locked clock in the wake-up runs). A tag that
+wakes with no reader in range draws it for as long as en stays high,
+since the logic has no time-out; at ss the logic stays in reset and the
+current is lower.
 
 At ss the slicer does not square the 10 mV of leak, so the logic's
 clock never starts and the logic stays in reset with cal_done low; the
@@ -97,10 +127,14 @@ the reset values, reads inner state and runs at RTL only).
 
 ``make latecarrier`` runs the wakeup command of signoff/saulock.toml
 once at tt, with a 928 MHz carrier of 150 mV that starts 400 ns after
-time zero, 380 ns after en, so inside the second step of a search that
-began on the leak. Its wake-up and hold window are judged from the
-carrier's start. On a fresh clone of commit LATE_COMMIT it took
-15.0 minutes, of which about 3 to draw and extract the core, and gave:
+time zero, 380 ns after en. A carrier present from en would be in the
+second step of its search by then. Here the search had begun on the
+leak and started again at 322 ns, and the carrier arrived 2 ns before
+the window of its new first step opened. Its wake-up and hold window
+are judged from the carrier's start. On a fresh clone of commit fa62a5a
+(whose circuits and whose wakeup command at 928 MHz are those of this
+commit) the target took 15.0 minutes on one core, building included,
+and gave:
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +185,14 @@ carrier's start. On a fresh clone of commit LATE_COMMIT it took
      - 129
      - bit 0 kept
 
-The final code is 11, the code that the 928 MHz carrier gets from en at
-tt in the same CI run (CODE_928_TT). The tank runs 0.1828% above the
-carrier at that code with injection off, cal_done rises at 1432.2 ns,
-the wake-up from the carrier's start to lock is 1060.9 ns (limit
-1500 ns), the locked period error 3.6e-5% with no cycle slip in the hold
-window, and the clock's duty 50.2%. Every row of the wakeup testbench
-holds in this run except the stretch row on energy (2.78 nJ from en,
+The final code is 11, the code that the same carrier gets from en at tt
+(wakeup testbench, clean-clone CI run of commit c1abff5). The tank runs 0.1828%
+above the carrier at that code with injection off, cal_done rises at
+1432.2 ns, 1032 ns after the carrier's start, the wake-up from the
+carrier's start to lock is 1060.9 ns (limit 1500 ns), the locked period
+error 3.6e-5% with no cycle slip in the hold window, and the clock's
+duty 50.2%. Every row of the wakeup testbench holds in this run except
+the stretch row on energy (2.78 nJ from the carrier's start to lock,
 against 2 nJ). One arrival time was run on transistors; the sweep of
 arrivals is the Icarus test's.
 

@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 71d89c7, whose circuits and testbenches are those of this commit. That CI run took 46 minutes on 8 cores, with 324.1 minutes of single-thread testbench runs and nothing else running on the machine. Every whole-circuit run and the calibration, lockrange, lockedge, sleep and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst`.
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit c1abff5, whose circuits and testbenches are those of this commit. That CI run took 32 minutes on 8 cores, with 247.7 minutes of single-thread testbench runs and nothing else running on the machine. Every whole-circuit run (wakeup, calibration, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last change, which they do not cover).
 
 ### 2.1 Typical corner
 
@@ -48,40 +48,46 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 
 | Row | Limit | Figure at tt | Source | Testbench |
 | --- | --- | --- | --- | --- |
-| Lock, period error over 64 cycles, 902 / 915 / 928 MHz | at most 0.1% | 1.4e-9 / 1.4e-5 / 1.3e-6 % | extracted core | wakeup |
+| Lock, period error over 64 cycles, 902 / 915 / 928 MHz | at most 0.1% | 1.7e-5 / 2.1e-5 / 5.8e-6 % | extracted core | wakeup |
 | Cycle slips in the hold window | 0 | 0 at each carrier | extracted core | wakeup |
-| Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1012 / 996 / 978 ns | extracted core | wakeup |
-| Clock duty cycle into 50 fF, 902 / 915 / 928 MHz | 45 to 55% | 50.2 / 50.2 / 50.2 % | extracted core | wakeup |
+| Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1009 / 1003 / 985 ns | extracted core | wakeup |
+| Clock duty cycle into 50 fF, 902 / 915 / 928 MHz | 45 to 55% | 50.3 / 50.2 / 50.2 % | extracted core | wakeup |
 | Active current, locked, 1.8 V | at most 2.4 mA | 1.99 mA | extracted core | wakeup |
-| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | +0.35 / +0.18 % (codes 15 / 11) | extracted core | calibration |
-| Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | -0.54 to +0.15 % (5 below zero, 3 above) | extracted core | calibration |
-| Spread at the middle code before calibration, 902 / 928 MHz | reported | -0.31 / -3.09 % | extracted core | calibration |
+| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | -0.31 / +0.18 % (codes 16 / 11) | extracted core | wakeup |
+| Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | +0.11 to +0.15 % (code 13 in each) | extracted core | calibration |
+| Spread at the middle code before calibration, 902 / 928 MHz | reported | -0.31 / -3.09 % | extracted core | wakeup |
 | Lock range below and above the centre, codes for 902, 915, 928 MHz | at least 3% | 5.25% or more each side (the stepped ceiling) | extracted core | lockrange |
 | Reference settled within 5% after enable | at most 300 ns | 49 ns | schematic | startup |
 | Peak loop gain of the reference | at most -3 dB | -8.0 dB | schematic | stability |
 | Phase margin, carrier slicer / oscillator slicer | at least 45 deg | 87.5 / 85.0 deg | schematic | stability |
 | Sleep current at 70 C, entered from a running state | at most 2 uA | 0.019 uA | extracted core | sleep |
-| Stretch: lock with a 100 mV carrier | at most 0.1% | 2.8e-5 % | extracted core | wakeup |
-| Stretch: energy from enable to lock | at most 2 nJ | 2.57 nJ, unmet | extracted core | wakeup |
+| Stretch: lock with a 100 mV carrier | at most 0.1% | 1.3e-6 % | extracted core | wakeup |
+| Stretch: energy from enable to lock | at most 2 nJ | 2.60 nJ, unmet | extracted core | wakeup |
 | Model wake-up against transistors, band sweep | within 15%, 0 channels failed | not built | model | model |
 | Logic bench, reset test, flow violations and slack | 0, 0, 0, 0 ns | not built | | logic, flow |
 | Own: prescaler count against slicer edges | 0 | 0 | schematic | prescaler |
 | Own: tank swing per side, code 0 / code 31 | 120 to 450 mV | 312 / 217 mV | extracted core | core |
 | Own: clk_out duty, free-running, code 0 / code 31 | 45 to 55% | 50.8 / 50.6 % | extracted core | core |
 | Own: peak gate-source voltage of the cross pair | at most 2.0 V | 1.17 V | extracted core | core |
-| Own: calibrated code for 928 / 902 MHz | at least 3 / at most 28 | 11 / 15 | extracted core | calibration |
-| Own, reported: edge of the holding range below / above the centre, code for 915 MHz | reported | 7.00 / 6.25 % | extracted core | lockedge |
+| Own: calibrated code for 928 / 902 MHz | at least 3 / at most 28 | 11 / 16 | extracted core | wakeup |
+| Own: cal_done and inj_en with no carrier, 1.3 us from time zero | never high | never high | extracted core | nocarrier |
+| Own, reported: leak of the tank at rf_in and supply current with no carrier | reported | 14.7 mV peak to peak, 1.49 mA | extracted core | nocarrier |
+| Own, reported: edge of the holding range below / above the centre, code for 915 MHz | reported | 7.00 / 6.25 % | extracted core | lockrange |
 | Core configuration: clk_out duty of the drawn core alone into 50 fF, codes 0 and 31 | 45 to 55% | 50.70 to 51.01 % | layout (signoff/saulock_core.toml) | core |
 
-The lockrange testbench steps the carrier outward to 5.25% for the 3% row. The lockedge testbench finds the edge itself at the code for 915 MHz, by stepping the carrier outward by 0.25% every 110 ns from 4.5% until a phase detector in the testbench sees the core slip (design notes 5.11).
+The lockrange testbench steps the carrier outward to 5.25% for the 3% row. At the code for 915 MHz it then finds the edge itself, by stepping the carrier outward by 0.25% every 110 ns from 4.5% until a phase detector in the testbench sees the core slip (design notes 5.11). The band-edge calibration rows come from the wake-up runs, whose command runs the core at the calibrated code and at the middle code with injection off after the whole circuit has locked (design notes 5.14).
 
 ### 2.2 Every corner
 
 `doc/results.md` gives every row at tt, ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 70 C, low resistors and capacitors), with each testbench's netlist, generated by `make results` (`scripts/results_table.tcl`) from the spec folder of the same CI run. The drawn core's own configuration, `signoff/saulock_core.toml`, ended in SIGNOFF PASS in that run.
 
-The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from the waveforms of that sign-off run (`make wakeup` draws the same plot from a fresh run). The tank starts within about 20 ns of the enable edge, the logic runs one short oscillator check and five windows of 128 carrier cycles, and injection turns on at 993 ns.
+The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from the waveforms of that sign-off run (`make wakeup` draws the same plot from a fresh run). The tank starts within about 20 ns of the enable edge, the logic runs one short oscillator check at code 0 and five windows of 128 carrier cycles, and injection turns on at 993 ns.
 
 ![Wake-up at tt and 915 MHz](doc/wakeup_tt_915.png)
+
+### 2.3 Without a carrier, and with a late one
+
+With no carrier the carrier slicer squares the tank's own signal, which reaches rf_in through the injection pair, and the logic runs on it. The logic tells that signal by its frequency: the check windows run at code 0 and the first step at code 16, and a first step that counts within 10 of four times the check count starts the search again, with injection off and cal_done low. The nocarrier testbench runs the whole circuit for 1.3 us with the carrier source at 0 V, and cal_done and inj_en stayed low at tt, ss and ff in the CI run above. A carrier that starts during the search is calibrated as if it had been there from en: the logic's Icarus test sweeps its arrival over the whole search at 902 and 928 MHz with the tanks of the three corners, and `make latecarrier` runs one late arrival on transistors. A carrier lost after the first step still lets cal_done rise on the leak. `doc/no_carrier.rst` gives the figures and the cases.
 
 ## 3. Blocks
 
@@ -128,12 +134,12 @@ The targets are listed in the following table.
 | --- | --- |
 | `make` | Compiles the RTL for d_cosim, checks that the committed gate-level netlist matches a fresh synthesis, draws the layouts into `build/layout/` and writes the core's extracted netlist with its parallel fingers merged (`build/layout/saulock_core_merged.spice`) |
 | `make test` | The project's tests: the measurement scripts on generated signals, and the logic's own Icarus test |
-| `make wakeup` | Builds the logic and the extracted core, then runs one wake-up at tt and 915 MHz and plots it to `doc/wakeup_tt_915.png` (WAKEUP_MINUTES minutes on a fresh clone) |
-| `make latecarrier` | One wake-up at tt with a 928 MHz carrier that starts at 400 ns, inside the search; results in `doc/no_carrier.rst` |
+| `make wakeup` | Builds the logic and the extracted core, then runs one wake-up at tt and 915 MHz and plots it to `doc/wakeup_tt_915.png` (11 minutes on one core in a fresh clone of commit 67381fd, building included, with gnuplot installed as in the table above) |
+| `make latecarrier` | One wake-up at tt with a 928 MHz carrier that starts at 400 ns, inside the search, judged from the carrier's start (15 minutes in a fresh clone); results in `doc/no_carrier.rst` |
 | `make crossings` | Each block's shortest testbench and the calibration at both band edges at the crossings of the ranges, the whole circuit at the slow, cold crossing with low resistors and capacitors, and a second wake-up; results in `doc/crossings.rst` |
 | `make layout-plot` | PNGs of the drawn core and bank from their GDS with KLayout |
 | `make results RUN="..."` | `doc/results.md`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
-| `make signoff` | `signoff run signoff/saulock.toml`, most of a CI run, which took 46 and 48 minutes on 8 cores in the clean-clone CI runs of commits 71d89c7 and 5ab3e4c |
+| `make signoff` | `signoff run signoff/saulock.toml`, most of a CI run: its spec check took 31.5 of the 32 minutes of the clean-clone CI run of commit c1abff5 on 8 cores |
 | `bash .ci/run` | Everything CI does |
 
 Figures that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
