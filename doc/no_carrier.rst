@@ -119,8 +119,9 @@ testbench by Icarus) fails 11 cases: the no-carrier cases at the three
 tanks and the 5 mV carrier (cal_done and inj_en high, code 31), the six
 arrival sweeps (16 to 29 of 65 arrivals within one code, the rest up to
 26 codes off), and the carrier lost at 100 ns. The mended logic passes
-all 34 cases at RTL and all 33 on the synthesised netlist (one case,
-the reset values, reads inner state and runs at RTL only).
+all 34 cases at RTL and all 33 on the synthesised netlist (the check
+of every count against the gated edges reads the logic's inner count
+and runs at RTL only).
 
 4. A late carrier on transistors
 ================================

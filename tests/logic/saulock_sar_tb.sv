@@ -248,14 +248,20 @@ module saulock_sar_tb;
     return cal_done === 1'b0 && inj_en === 1'b0 && rf_en === 1'b1 && count_errors == errors_before;
   endfunction
 
-  // carrier from en onwards, expected to end on the code nearest it
-  task automatic from_start(input string name, input real carrier, input real top, input real bottom,
-                            input real delay);
+  // the carrier and the tank of one case
+  task automatic scene(input real carrier, input real level, input real top, input real bottom,
+                       input real delay);
     carrier_hz = carrier;
-    carrier_mv = 150.0;
+    carrier_mv = level;
     top_hz     = top;
     bottom_hz  = bottom;
     osc_delay  = delay;
+  endtask
+
+  // carrier from en onwards, expected to end on the code nearest it
+  task automatic from_start(input string name, input real carrier, input real top, input real bottom,
+                            input real delay);
+    scene(carrier, 150.0, top, bottom, delay);
     wake(0.0, -1.0, 0.0, 0.0, 4000.0);
     check(name, calibrated(target_code()),
           $sformatf("code %0d, nearest %0d, done at %0.0f ns, %0.2f%% off", code, target_code(), done_ns,
@@ -266,11 +272,7 @@ module saulock_sar_tb;
   // leak, with injection off and cal_done low
   task automatic without(input string name, input real level, input real top, input real bottom);
     integer windows_before;
-    carrier_hz = 915e6;
-    carrier_mv = level;
-    top_hz     = top;
-    bottom_hz  = bottom;
-    osc_delay  = 40.0;
+    scene(915e6, level, top, bottom, 40.0);
     windows_before = windows;
     wake(0.0, -1.0, 0.0, 0.0, 6000.0);
     check(name, searching() && done_ns < 0.0 && windows - windows_before >= 20,
@@ -292,11 +294,7 @@ module saulock_sar_tb;
     real    arrive, latest;
     string  misses;
 
-    carrier_hz = carrier;
-    carrier_mv = 150.0;
-    top_hz     = top;
-    bottom_hz  = bottom;
-    osc_delay  = 40.0;
+    scene(carrier, 150.0, top, bottom, 40.0);
     wake(0.0, -1.0, 0.0, 0.0, 4000.0);
     reference_code = code;
 
@@ -327,11 +325,7 @@ module saulock_sar_tb;
     real    drop;
     string  misses;
 
-    carrier_hz = carrier;
-    carrier_mv = 150.0;
-    top_hz     = TtTop;
-    bottom_hz  = TtBottom;
-    osc_delay  = 40.0;
+    scene(carrier, 150.0, TtTop, TtBottom, 40.0);
     wake(0.0, -1.0, 0.0, 0.0, 4000.0);
     reference_code = code;
 
@@ -409,10 +403,7 @@ module saulock_sar_tb;
 
     // carrier lost before the carrier test passes: the search goes on
     // clocked by the leak
-    carrier_hz = 928e6;
-    carrier_mv = 150.0;
-    top_hz     = TtTop;
-    bottom_hz  = TtBottom;
+    scene(928e6, 150.0, TtTop, TtBottom, 40.0);
     wake(0.0, 100.0, 0.0, 0.0, 6000.0);
     check("carrier lost at 100 ns", searching() && done_ns < 0.0,
           $sformatf("cal_done %b, inj_en %b", cal_done, inj_en));
