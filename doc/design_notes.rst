@@ -637,7 +637,13 @@ the fourth digit, except the sleep current (0.01867, 0.01635 and
 0.04764 uA at tt, ss and ff, against 0.01864, 0.01546 and 0.04660 uA),
 the locked error at ff and 902 MHz (7.9e-5 against 1.0e-4%) and the
 leak at ff (21.74 against 21.75 mV). On a machine with 2 cores the 247.7 minutes would take about
-124 minutes, more than the 120 that CI is given there.
+124 minutes, more than the 120 that CI is given there. The clean-clone
+CI run of commit 560157c, which adds only documents and a shared set-up
+task in the logic's Icarus test, took 32 minutes with 246.4 minutes of
+runs (wakeup 74.5, lockrange 74.6, calibration 43.4, sleep 25.1,
+nocarrier 17.6, core 6.1, prescaler 5.1, stability and startup 0.1, and
+2.2 for the core configuration), and every one of its 120 figures
+equals that of the run of c1abff5.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------
