@@ -87,7 +87,7 @@ The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from 
 
 ### 2.3 Without a carrier, and with a late one
 
-With no carrier the carrier slicer squares the tank's own signal, which reaches rf_in through the injection pair, and the logic runs on it. The logic tells that signal by its frequency: the check windows run at code 0 and the first step at code 16, and a first step that counts within 10 of four times the check count starts the search again, with injection off and cal_done low. The nocarrier testbench runs the whole circuit for 1.3 us with the carrier source at 0 V, and cal_done and inj_en stayed low at tt, ss and ff in the CI run above. A carrier that starts during the search is calibrated as if it had been there from en: the logic's Icarus test sweeps its arrival over the whole search at 902 and 928 MHz with the tanks of the three corners, and `make latecarrier` runs one late arrival on transistors. A carrier lost after the first step still lets cal_done rise on the leak. `doc/no_carrier.rst` gives the figures and the cases.
+With no carrier the carrier slicer squares the tank's own signal, which reaches rf_in through the injection pair, and the logic runs on it. The logic tells that signal by its frequency: the check windows run at code 0 and the first step at code 16, and a first step that counts within 10 of four times the check count starts the search again, with injection off and cal_done low. The nocarrier testbench runs the whole circuit for 1.3 us with the carrier source at 0 V, and cal_done and inj_en stayed low at tt, ss and ff in the CI run above. A carrier that starts during the search ends within one code of the code that it gets from en: the logic's Icarus test sweeps its arrival over the whole search at 902 and 928 MHz with the tanks of the three corners, and `make latecarrier` runs one late arrival on transistors. A carrier lost after the first step still lets cal_done rise on the leak. `doc/no_carrier.rst` gives the figures and the cases.
 
 ## 3. Blocks
 
@@ -134,8 +134,8 @@ The targets are listed in the following table.
 | --- | --- |
 | `make` | Compiles the RTL for d_cosim, checks that the committed gate-level netlist matches a fresh synthesis, draws the layouts into `build/layout/` and writes the core's extracted netlist with its parallel fingers merged (`build/layout/saulock_core_merged.spice`) |
 | `make test` | The project's tests: the measurement scripts on generated signals, and the logic's own Icarus test |
-| `make wakeup` | Builds the logic and the extracted core, then runs one wake-up at tt and 915 MHz and plots it to `doc/wakeup_tt_915.png` (11 minutes on one core in a fresh clone of commit 67381fd, building included, with gnuplot installed as in the table above) |
-| `make latecarrier` | One wake-up at tt with a 928 MHz carrier that starts at 400 ns, inside the search, judged from the carrier's start (15 minutes in a fresh clone); results in `doc/no_carrier.rst` |
+| `make wakeup` | Builds the logic and the extracted core, then runs one wake-up at tt and 915 MHz and plots it to `doc/wakeup_tt_915.png` (11 minutes on one core in a fresh clone of commit 67381fd, building included, with gnuplot installed as in the table above; that commit ran before every simulation used the KLU solver, which made the wake-up run about a third shorter) |
+| `make latecarrier` | One wake-up at tt with a 928 MHz carrier that starts at 400 ns, inside the search, judged from the carrier's start (15 minutes on one core in a fresh clone of commit fa62a5a, before the KLU solver); results in `doc/no_carrier.rst` |
 | `make crossings` | Each block's shortest testbench and the calibration at both band edges at the crossings of the ranges, the whole circuit at the slow, cold crossing with low resistors and capacitors, and a second wake-up; results in `doc/crossings.rst` |
 | `make layout-plot` | PNGs of the drawn core and bank from their GDS with KLayout |
 | `make results RUN="..."` | `doc/results.md`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
