@@ -643,7 +643,14 @@ task in the logic's Icarus test, took 32 minutes with 246.4 minutes of
 runs (wakeup 74.5, lockrange 74.6, calibration 43.4, sleep 25.1,
 nocarrier 17.6, core 6.1, prescaler 5.1, stability and startup 0.1, and
 2.2 for the core configuration), and every one of its 120 figures
-equals that of the run of c1abff5.
+equals that of the run of c1abff5. A further clean-clone CI run, of
+commit 964c685 (documents only on top of 560157c), in a fresh folder
+with a copy of the shared documents beside it and an empty HOME, took
+37 minutes with 279.1 minutes of runs (wakeup 87.6, lockrange 85.6,
+calibration 46.0, sleep 31.6, nocarrier 17.7, core 6.0, prescaler 4.5,
+stability and startup 0.1, and 2.1 for the core configuration). Its
+figures gave the same doc/results.md to the last digit, so the machine
+ran the same decks about an eighth slower.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------
