@@ -7,7 +7,8 @@ CONFIG  := signoff/saulock.toml
 RTL     := rtl/saulock_sar.sv
 BUILD   := build
 
-.PHONY: all logic gates layout extracted layout-plot results test crossings wakeup latecarrier signoff clean
+.PHONY: all logic gates layout extracted layout-plot results test crossings wakeup latecarrier \
+        model-params modelfault model-amplitudes signoff clean
 
 all: logic gates layout extracted
 
@@ -90,12 +91,12 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 test: logic gates
 	tclsh tests/run.tcl
-	iverilog -g2012 -o $(BUILD)/logic/saulock_sar_tb.vvp tests/logic/saulock_sar_tb.sv $(RTL)
-	vvp -n $(BUILD)/logic/saulock_sar_tb.vvp
-	iverilog -g2012 -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#0.05 -o $(BUILD)/logic/saulock_sar_gates_tb.vvp \
-	    tests/logic/saulock_sar_tb.sv $(BUILD)/logic/saulock_sar_gates.v \
+	iverilog -g2012 -DEXIT_ON_FAILURE -o $(BUILD)/logic/saulock_logic_bench.vvp tests/logic/saulock_logic_bench.sv model/saulock_model.sv $(RTL)
+	vvp -n $(BUILD)/logic/saulock_logic_bench.vvp
+	iverilog -g2012 -DEXIT_ON_FAILURE -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#0.05 -o $(BUILD)/logic/saulock_logic_bench_gates.vvp \
+	    tests/logic/saulock_logic_bench.sv model/saulock_model.sv $(BUILD)/logic/saulock_sar_gates.v \
 	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
-	vvp -n $(BUILD)/logic/saulock_sar_gates_tb.vvp
+	vvp -n $(BUILD)/logic/saulock_logic_bench_gates.vvp
 
 # Each block's shortest testbench and the calibration at both band
 # edges at the crossings of the ranges, the whole circuit at the slow,
@@ -140,6 +141,50 @@ wakeup: logic extracted
 latecarrier: logic extracted
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt --at fin=928e6 --at vin=0.15 --at carrier_start=400e-9 \
 	    --out $(BUILD)/latecarrier -j 1
+
+# ----------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------
+
+# The committed parameter files of the model, taken from the model
+# testbench's runs of the last sign-off (make model-params RUN_DIR=...).
+RUN_DIR ?= $(BUILD)/signoff/saulock
+model-params:
+	for corner in tt ss ff; do \
+	    file=$$(ls $(RUN_DIR)/spec/model/$$corner*/saulock_model.txt) || exit 1; \
+	    test $$(echo $$file | wc -w) -eq 1 || { echo "expected one model run at $$corner: $$file"; exit 1; }; \
+	    cp $$file model/params/saulock_$$corner.txt; \
+	done
+
+# The lock term of the model rebuilt at tt from a lock-range run, with the
+# other terms from model/params, and the channel sweep. Fails when a
+# channel fails; the planted circuit fault of the model runs this.
+MODELFAULT_RUN := $(BUILD)/modelfault
+
+modelfault: logic extracted
+	MODEL_TERMS=lock $(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODELFAULT_RUN) -j 1 \
+	    > $(MODELFAULT_RUN).log 2>&1 || true
+	@failed=$$(sed -n 's/^model tt:.*channels_failed=\([0-9][0-9]*\).*/\1/p' $(MODELFAULT_RUN).log); \
+	grep -h '^lock edge\|^channel\|^sweep' $(MODELFAULT_RUN)/spec/model/*/command.log || true; \
+	if [ -z "$$failed" ]; then tail -20 $(MODELFAULT_RUN).log; echo "model sweep: no channel count"; exit 1; fi; \
+	if [ "$$failed" -ne 0 ]; then echo "model sweep: $$failed channels failed"; exit 1; fi; \
+	echo "model sweep: every channel calibrated and locked"
+
+# The sweep at carrier peaks of 100 and 200 mV, each with its own lock
+# term, at every corner. Not part of CI; the results go to doc/.
+AMPLITUDES := 0.1 0.2
+
+model-amplitudes: logic extracted
+	mkdir -p $(BUILD)/amplitudes
+	status=0; \
+	for vin in $(AMPLITUDES); do \
+	    for corner in tt ss ff; do \
+	        MODEL_TERMS=lock $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at vin=$$vin \
+	            --out $(BUILD)/amplitudes/$$corner-$$vin -j 1 > $(BUILD)/amplitudes/$$corner-$$vin.log 2>&1; \
+	        grep -h '^lock_pct\|^sweep\|^channels_failed' $(BUILD)/amplitudes/$$corner-$$vin/spec/model/*/command.log \
+	            | sed "s/^/$$corner $$vin V: /" || status=1; \
+	    done; \
+	done; exit $$status
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -827,6 +827,44 @@ testbench at tt gave the same swing, duty and peak gate-source voltage,
 and the nocarrier run at ff the same leak and current within 0.1%, in
 368 against 517 s.
 
+5.16 Code table of the model
+----------------------------
+
+The model testbench first fitted its code table as 1/f^2 = a plus one
+term a bit, from the core free-running at codes 0, 1, 2, 4, 8, 16 and
+31. At tt that fit missed the measured frequency by +0.35% at code 13
+and +0.22% at code 22, the two codes that it did not use, and by -0.29%
+at code 0 itself. At ss the fitted table stepped by 1.75% from code 7
+to code 8, so the model's sweep ended some channels a code high, at up
+to +1.55% (signoff sim of the model testbench at tt, ss and ff, before
+the change). The bank's bits add nearly equal capacitance, but the
+frequency bows against it, so the fit now carries a term c (code/31)^2
+as well. On the same measured frequencies the error at codes 13 and 22
+fell to -0.11% and +0.03%.
+
+The same runs showed the cost: 26 minutes a corner with seven other
+runs on the machine, against 21 CPU minutes allowed. The carrier
+slicer's own run (core, slicer on rf_in and two more slicers, 450 ns)
+took 2.6 minutes on its own, so its two extra slicers moved into the run
+at code 0, whose carrier source is now at 0 V, and the leak is read
+there with the core set-up's carrier slicer disabled. Each code's run
+now ends at 200 ns and counts 60 cycles from 120 ns, which read within
+0.003% of 100 cycles from 150 ns at codes 0, 8 and 16 at tt.
+
+5.17 Planted circuit fault of the model
+---------------------------------------
+
+The first fault tried for the model was a wrong ratio of the reference's
+injection mirror: one of its four output units, and then four units of
+0.42 um instead of 4 um. The lock term fell from 6.25% to 1.0% in both
+cases (the edge ladder from 0.25% held at 1.0% and slipped at 1.25%, at
+tt with the code for 915 MHz), which is still above the worst
+calibration error of the sweep (0.71% at tt), so every channel locked
+and the sweep could not catch either. The fault kept is the mirror's
+four output units drawn onto iref_osc, as copied from the oscillator's
+units without their drain renamed, which leaves the injection tail
+without current.
+
 6. Layout
 =========
 

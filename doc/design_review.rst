@@ -102,7 +102,11 @@ the schematic unless the extracted core is named.
        showed negative setup slack.
      - moderate
      - Asynchronous clock groups with bounded crossings.
-     - The flow testbench, not built yet (pending).
+     - The flow testbench, not built yet (pending). The logic
+       testbench's case of a window that closes within 100 ps of a q2
+       edge runs in CI (logic_bench): the count read equals the tank
+       edges counted in the window on the RTL, and the case also runs on
+       the synthesised netlist in ``make test``.
    * - 8
      - CI overran 30 minutes because faults on whole-circuit rows rerun
        at every corner.
@@ -114,7 +118,13 @@ the schematic unless the extracted core is named.
        testbench's minutes (``scripts/bench_minutes.tcl``). The circuit
        fault (the start-up kick gated by sleep) reruns only the startup
        testbench, and the layout fault (a bank unit on the wrong bit)
-       only LVS.
+       only LVS. The fault that moves the model (the injection mirror
+       drawn onto iref_osc) runs ``make modelfault``, which rebuilds the
+       lock term alone from one lock-range run at tt and runs the
+       53-channel sweep: on copies of the working tree it passed clean in
+       4.3 minutes and failed 52 channels patched in 2.7 minutes, with
+       seven other runs on the machine. The logic fault reruns only the
+       logic testbench (about 20 s).
    * - 9
      - The energy budget was wrong and the 2 nJ stretch goal is out of
        reach with this tank swing.
@@ -225,7 +235,11 @@ work still to come then raised the other four.
      - Run against the logic of commit 8e1d27a, the test fails the
        no-carrier, weak-carrier, lost-carrier and arrival cases; it
        passes on the mended logic, at RTL and as synthesised (design
-       notes 3.6). The real-number model's slicer is not built yet.
+       notes 3.6). The test is now the logic testbench around the
+       real-number model, whose carrier slicer takes the leak and its
+       threshold from the model testbench's run at code 0 of each corner
+       (doc/model.rst): at ss the slicer does not square the leak and the
+       logic stays in reset, as on transistors.
    * - 4
      - CI cost. Project rows start only after every locked row, so the
        lock-range edge ladder started last and set the end of CI, and
@@ -239,8 +253,9 @@ work still to come then raised the other four.
      - The clean-clone CI run of commit c1abff5 took 32 minutes on 8
        cores with 247.7 minutes of testbench runs, against 48 minutes
        for the same runs before every run used the KLU solver (design
-       notes 5.10 and 5.15). The model bench's limit of 21 CPU minutes a
-       corner waits for the model (pending).
+       notes 5.10 and 5.15). The model testbench's runs start first,
+       since its rows come first in the locked limits (design notes 5.10
+       gives its minutes).
    * - 5
      - A circuit fault planted in the bank's schematic cannot move the
        model, because the model's block runs simulate the extracted
@@ -248,4 +263,8 @@ work still to come then raised the other four.
      - moderate
      - The model-moving fault goes into a block that stays schematic,
        such as the reference's injection mirror.
-     - Pending with the model (fault_circuit_model).
+     - The fault is the four output units of the reference's injection
+       mirror drawn onto iref_osc (a fault of one unit, or of units 0.42 um
+       wide, still left 1.0% of lock range and every channel locked,
+       design notes 5.17). ``make modelfault`` catches it (finding 8 of
+       the first review).

@@ -80,11 +80,14 @@ below runs it with the ss tank.
 3. The logic's Icarus test
 ==========================
 
-``make test`` runs tests/logic/saulock_sar_tb.sv on the RTL and on the
-synthesised netlist. Its slicer follows the carrier when the carrier is
-above the leak (10 mV) and the tank otherwise, with the tank of the
-extracted core at tt, ss and ff (code 0 and code 31 frequencies). The
-cases that this page is about, with their expected outcomes:
+The table below was made with the logic's first Icarus test, whose
+slicer followed the carrier when the carrier was above a fixed leak of
+10 mV and the tank otherwise, with the tank of the extracted core at tt,
+ss and ff (code 0 and code 31 frequencies). That test has since become
+the logic testbench around the real-number model (doc/model.rst), with
+the same cases, and its slicer now takes the leak and the slicer's
+threshold from the model's block runs of each corner. The cases that
+this page is about, with their expected outcomes:
 
 .. list-table::
    :header-rows: 1

@@ -34,6 +34,46 @@ proc wholerun::deck {title fin vin start body} {
     return [join [concat $lines $body] \n]
 }
 
+# One wake-up through the hold window, which starts 1.5 us after en, or
+# as much later as the carrier starts, and lasts 300 ns. Prints the
+# figures of scripts/wakeup_post.tcl, cal_done_ns and the window table,
+# and returns {final code, wakeup_ns}.
+proc wholerun::wakeup {fin vin start} {
+    set root $corerun::root
+    set folder [corerun::setting SIGNOFF_DIR .]
+    set vdd [corerun::setting SIGNOFF_VDD 1.8]
+    set stop [format %.6e [expr {1.8e-6 + $start}]]
+    set half [expr {$vdd / 2}]
+    set nets [window_nets]
+    set waves "v(clk_out) v(carrier) v(en) i(vdd) v(ind_p,ind_n) v(xdut.win)"
+    set body [list ".tran 10p $stop" ".option method=gear" \
+        ".save v(clk_out) v(carrier) v(en) i(vdd) v(ind_p) v(ind_n) v(cal_done) $nets" \
+        ".meas tran cal_done_time when v(cal_done)=$half rise=1" \
+        ".control" "run" \
+        "wrdata wakeup.txt $waves" \
+        "wrdata calibration.txt $nets" \
+        "quit" ".endc" ".end"]
+    set title "saulock wake-up at $fin Hz, $vin V, carrier from $start s"
+    set values [corerun::simulate whole [deck $title $fin $vin $start $body]]
+
+    # lock, slips, duty, current and energy
+    set failed [catch {exec tclsh [file join $root scripts wakeup_post.tcl] $start} output]
+    puts $output
+    if {$failed} {
+        error "wakeup_post.tcl failed"
+    }
+    if {![regexp -line {^wakeup_ns = (\S+)$} $output -> wakeup]} {
+        error "wakeup_post.tcl printed no wakeup_ns"
+    }
+
+    # the search and its code
+    set done [corerun::value $values cal_done_time "whole-circuit run"]
+    puts [format "cal_done_ns = %.6g" [expr {1e9 * $done}]]
+    set code [report [file join $folder calibration.txt] $vdd]
+    puts "final_code = $code"
+    return [list $code $wakeup]
+}
+
 # The nets that windows reads, in its order, for .save and wrdata.
 proc wholerun::window_nets {} {
     return "v(xdut.osc_clk) v(xdut.win) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)"

@@ -103,6 +103,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, and the l
 | saulock_core | saulock_core.spice | Oscillator, bank, oscillator slicer and the clock driver |
 | saulock_sar | rtl/saulock_sar.sv | Reset synchroniser, oscillator check at code 0, carrier test, five-step search, cycle counter |
 | saulock | saulock.spice | Whole circuit |
+| saulock_model | model/saulock_model.sv | Real-number model of the analog blocks around saulock_sar: code table, start-up delay, Adler's equation once injection is on, the two prescalers and a carrier slicer that follows the carrier or the tank's leak (`doc/model.rst`) |
 
 The core (oscillator, bank, oscillator slicer and the kit's clkbuf_8) is drawn by Magic Tcl scripts under `layout/` from the kit's device generators: one script a subcell, `layout/saulock_core.tcl` for the assembly and `layout/draw.tcl` for the drawing helpers they share. The cross pair and the injection pair are interdigitated in common centroid with dummies, the bank is a 7 by 5 array of its unit cell with bit 4 on the rim, bit 0 at the centre and a ring of dummy units, and the tank runs symmetrically on metal4 from the bank's pins to the oscillator's. `signoff/saulock_core.toml` checks the core and each subcell with DRC, LVS and C-only extraction and judges the core's duty row on its extracted netlist. Every whole-circuit run and the calibration and lockrange commands of `signoff/saulock.toml` simulate the extracted core; the reference, the carrier slicer and the prescalers stay schematics. The core below (273.5 by 202.9 um, 55,480 um2) and its bank (197.0 by 114.4 um) were plotted by `scripts/layout_plot.py`, the script of `make layout-plot`, from the GDS that `make layout` drew in the clean-clone CI run of commit 71d89c7.
 
@@ -120,7 +121,7 @@ The tools below must be on the path. `.ci/run` installs the Debian packages that
 | --- | --- |
 | signoff | The project's sign-off command. It judges every testbench figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice with XSPICE and the Icarus d_cosim shim | Simulation |
-| Icarus Verilog | The logic under d_cosim and its own test |
+| Icarus Verilog | The logic under d_cosim, the model, the logic testbench and the reset test |
 | Yosys | Synthesis of the logic to sky130_fd_sc_hd |
 | tclsh | Command testbenches, measurement scripts and their tests |
 | Magic | Layout from the kit's device generators (`make layout`) |
@@ -133,10 +134,13 @@ The targets are listed in the following table.
 | Command | Result |
 | --- | --- |
 | `make` | Compiles the RTL for d_cosim, checks that the committed gate-level netlist matches a fresh synthesis, draws the layouts into `build/layout/` and writes the core's extracted netlist with its parallel fingers merged (`build/layout/saulock_core_merged.spice`) |
-| `make test` | The project's tests: the measurement scripts on generated signals, and the logic's own Icarus test |
+| `make test` | The project's tests: the measurement scripts on generated signals, and the logic testbench around the model on the RTL and on the synthesised netlist |
 | `make wakeup` | Builds the logic and the extracted core, then runs one wake-up at tt and 915 MHz and plots it to `doc/wakeup_tt_915.png` (11 minutes on one core in a fresh clone of commit 67381fd, building included, with gnuplot installed as in the table above; that commit ran before every simulation used the KLU solver, which made the wake-up run about a third shorter) |
 | `make latecarrier` | One wake-up at tt with a 928 MHz carrier that starts at 400 ns, inside the search, judged from the carrier's start (15 minutes on one core in a fresh clone of commit fa62a5a, before the KLU solver); results in `doc/no_carrier.rst` |
 | `make crossings` | Each block's shortest testbench and the calibration at both band edges at the crossings of the ranges, the whole circuit at the slow, cold crossing with low resistors and capacitors, and a second wake-up; results in `doc/crossings.rst` |
+| `make modelfault` | The model's lock term rebuilt at tt from one lock-range run, with the other terms from `model/params`, and the 53-channel sweep; fails when a channel fails (the planted circuit fault of the model runs it) |
+| `make model-amplitudes` | The same sweep at carrier peaks of 100 and 200 mV at tt, ss and ff, each with its own lock term |
+| `make model-params RUN_DIR=...` | Copies the model testbench's parameter files of a sign-off run into `model/params/` |
 | `make layout-plot` | PNGs of the drawn core and bank from their GDS with KLayout |
 | `make results RUN="..."` | `doc/results.md`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
 | `make signoff` | `signoff run signoff/saulock.toml`, most of a CI run: its spec check took 31.5 of the 32 minutes of the clean-clone CI run of commit c1abff5 on 8 cores |
