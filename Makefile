@@ -181,8 +181,9 @@ model-amplitudes: logic extracted
 	    for corner in tt ss ff; do \
 	        MODEL_TERMS=lock $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at vin=$$vin \
 	            --out $(BUILD)/amplitudes/$$corner-$$vin -j 1 > $(BUILD)/amplitudes/$$corner-$$vin.log 2>&1; \
-	        grep -h '^lock_pct\|^sweep\|^channels_failed' $(BUILD)/amplitudes/$$corner-$$vin/spec/model/*/command.log \
-	            | sed "s/^/$$corner $$vin V: /" || status=1; \
+	        log=$$(ls $(BUILD)/amplitudes/$$corner-$$vin/spec/model/*/command.log) || status=1; \
+	        grep -q '^channels_failed = 0$$' $$log || status=1; \
+	        grep -h '^lock_pct\|^sweep\|^channels_failed' $$log | sed "s/^/$$corner $$vin V: /"; \
 	    done; \
 	done; exit $$status
 

@@ -652,6 +652,30 @@ stability and startup 0.1, and 2.1 for the core configuration). Its
 figures gave the same doc/results.md to the last digit, so the machine
 ran the same decks about an eighth slower.
 
+The clean-clone CI run of commit aa25892, which adds the model
+testbench, the logic testbench and two faults, ran in a fresh folder
+with a copy of the shared documents and an empty HOME, but not alone:
+``make model-amplitudes`` (one run at a time, 31.8 CPU minutes) shared
+the machine for its first 32 minutes. The spec check of
+signoff/saulock.toml took 51 minutes, with 393.4 minutes of runs:
+wakeup 101.1 (8 runs, 14.3 at most), lockrange 98.9 (3, 33.6 at most),
+model 73.5 (3, 25.0 at most), calibration 55.5 (8, 7.3 at most), sleep
+32.0 (3, 13.1 at most), nocarrier 19.5 (3, 6.9 at most), core 7.7,
+prescaler 4.7, logic 0.3, stability and startup 0.1. The testbenches
+that ran in the CI run of commit 964c685 took 319.6 minutes here
+against 279.1 there, so the machine ran the same decks about a seventh
+slower, and the model testbench's 25 minutes at its longest corner lie
+above the 21 CPU minutes that it is allowed. In the signoff sim runs
+that made model/params, with seven other runs on the machine, it took
+20.8, 18.9 and 20.4 minutes at tt, ss and ff. The fault stage took 8
+minutes (475 s): make modelfault passed on the clean copy and failed
+on the patched one, and the logic fault and the start-up fault were
+caught. The whole CI run took 60 minutes, SIGNOFF OPEN with only the
+flow rows open in signoff/saulock.toml and SIGNOFF PASS in
+signoff/saulock_core.toml. That is at the 60 minutes allowed, not under
+them, and it was not measured alone; a run with nothing else on the
+machine was not made.
+
 5.11 Search for the edge of the lock range
 ------------------------------------------
 

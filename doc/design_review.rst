@@ -104,7 +104,8 @@ the schematic unless the extracted core is named.
      - Asynchronous clock groups with bounded crossings.
      - The flow testbench, not built yet (pending). The logic
        testbench's case of a window that closes within 100 ps of a q2
-       edge runs in CI (logic_bench): the count read equals the tank
+       edge runs in CI (logic_bench, met in the clean-clone CI run of
+       commit aa25892): the count read equals the tank
        edges counted in the window on the RTL, and the case also runs on
        the synthesised netlist in ``make test``.
    * - 8
@@ -124,7 +125,10 @@ the schematic unless the extracted core is named.
        53-channel sweep: on copies of the working tree it passed clean in
        4.3 minutes and failed 52 channels patched in 2.7 minutes, with
        seven other runs on the machine. The logic fault reruns only the
-       logic testbench (about 20 s).
+       logic testbench (about 20 s). In the clean-clone CI run of commit
+       aa25892 the fault stage took 8 minutes and caught all three faults
+       of signoff/saulock.toml, and the whole run took 60 minutes (design
+       notes 5.10).
    * - 9
      - The energy budget was wrong and the 2 nJ stretch goal is out of
        reach with this tank swing.

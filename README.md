@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit c1abff5, whose circuits and testbenches are those of this commit. That CI run took 32 minutes on 8 cores, with 247.7 minutes of single-thread testbench runs and nothing else running on the machine. Every whole-circuit run (wakeup, calibration, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is not built, so no figure comes from it. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last change, which they do not cover).
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit c1abff5, whose circuits and testbenches are those of this commit. That CI run took 32 minutes on 8 cores, with 247.7 minutes of single-thread testbench runs and nothing else running on the machine. Every whole-circuit run (wakeup, calibration, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The model rows and the logic rows come from the clean-clone CI run of commit aa25892, which adds the real-number model (`doc/model.rst`); every other figure of that run equals the one below to the printed digit. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last change, which they do not cover).
 
 ### 2.1 Typical corner
 
@@ -63,8 +63,10 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 | Sleep current at 70 C, entered from a running state | at most 2 uA | 0.019 uA | extracted core | sleep |
 | Stretch: lock with a 100 mV carrier | at most 0.1% | 1.3e-6 % | extracted core | wakeup |
 | Stretch: energy from enable to lock | at most 2 nJ | 2.60 nJ, unmet | extracted core | wakeup |
-| Model wake-up against transistors, band sweep | within 15%, 0 channels failed | not built | model | model |
-| Logic bench, reset test, flow violations and slack | 0, 0, 0, 0 ns | not built | | logic, flow |
+| Model wake-up against transistors at 915 MHz | within 15% | -1.78 % (985 against 1003 ns) | model and extracted core | model |
+| Channels of 500 kHz from 902 to 928 MHz that fail calibration or lock | 0 | 0 (worst free-running error +0.80 %) | model | model |
+| Logic bench failures around the model, unknown outputs after reset | 0, 0 | 0 (35 cases), 0 (RTL and netlist) | model | logic |
+| Flow violations and slack | 0, 0 ns | not built | | flow |
 | Own: prescaler count against slicer edges | 0 | 0 | schematic | prescaler |
 | Own: tank swing per side, code 0 / code 31 | 120 to 450 mV | 312 / 217 mV | extracted core | core |
 | Own: clk_out duty, free-running, code 0 / code 31 | 45 to 55% | 50.8 / 50.6 % | extracted core | core |
@@ -87,7 +89,7 @@ The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from 
 
 ### 2.3 Without a carrier, and with a late one
 
-With no carrier the carrier slicer squares the tank's own signal, which reaches rf_in through the injection pair, and the logic runs on it. The logic tells that signal by its frequency: the check windows run at code 0 and the first step at code 16, and a first step that counts within 10 of four times the check count starts the search again, with injection off and cal_done low. The nocarrier testbench runs the whole circuit for 1.3 us with the carrier source at 0 V, and cal_done and inj_en stayed low at tt, ss and ff in the CI run above. A carrier that starts during the search ends within one code of the code that it gets from en: the logic's Icarus test sweeps its arrival over the whole search at 902 and 928 MHz with the tanks of the three corners, and `make latecarrier` runs one late arrival on transistors. A carrier lost after the first step still lets cal_done rise on the leak. `doc/no_carrier.rst` gives the figures and the cases.
+With no carrier the carrier slicer squares the tank's own signal, which reaches rf_in through the injection pair, and the logic runs on it. The logic tells that signal by its frequency: the check windows run at code 0 and the first step at code 16, and a first step that counts within 10 of four times the check count starts the search again, with injection off and cal_done low. The nocarrier testbench runs the whole circuit for 1.3 us with the carrier source at 0 V, and cal_done and inj_en stayed low at tt, ss and ff in the CI run above. A carrier that starts during the search ends within one code of the code that it gets from en: the logic testbench around the real-number model sweeps its arrival over the whole search at 902 and 928 MHz with the tables of the three corners, and `make latecarrier` runs one late arrival on transistors. A carrier lost after the first step still lets cal_done rise on the leak. `doc/no_carrier.rst` gives the figures and the cases.
 
 ## 3. Blocks
 
