@@ -8,7 +8,8 @@ RTL     := rtl/saulock_sar.sv
 BUILD   := build
 
 .PHONY: all logic gates layout extracted layout-plot results test crossings wakeup latecarrier \
-        model-params modelfault model-amplitudes signoff clean
+        model-params modelfault model-amplitudes weakest \
+        datasheet-plots noise flow signoff clean
 
 all: logic gates layout extracted
 
@@ -31,6 +32,11 @@ $(BUILD)/logic/saulock_logic_gates.spice: $(RTL) scripts/logic_synth.tcl scripts
 	mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -c scripts/logic_synth.tcl
 	tclsh scripts/logic_spice.tcl $(BUILD)/logic/saulock_sar_gates.v $@
+
+# The logic through the stock OpenROAD flow, with its slack, rule checks
+# and power, as the flow testbench of sign-off runs it.
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out $(BUILD)/flow -j 1
 
 # ----------------------------------------------------------------------
 # Layout
@@ -81,7 +87,9 @@ layout-plot: layout
 RUN ?= the last signoff run in build/
 results:
 	tclsh scripts/results_table.tcl $(CONFIG) $(BUILD)/signoff/saulock/spec "$(RUN)" > $(BUILD)/results.md
+	tclsh scripts/results_table.tcl $(CONFIG) $(BUILD)/signoff/saulock/spec "$(RUN)" rst > $(BUILD)/results_table.rst
 	mv $(BUILD)/results.md doc/results.md
+	mv $(BUILD)/results_table.rst doc/results_table.rst
 
 # ----------------------------------------------------------------------
 # Tests and runs
@@ -142,6 +150,33 @@ latecarrier: logic extracted
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt --at fin=928e6 --at vin=0.15 --at carrier_start=400e-9 \
 	    --out $(BUILD)/latecarrier -j 1
 
+# The weakest carrier that calibrates and locks at 915 MHz, at each
+# corner: the wake-up testbench at falling carrier peaks until the first
+# that fails (lock error above 0.1%, a slip, or no lock at all). The
+# corners run side by side. Not part of CI; the results go to doc/.
+WEAK_LEVELS := 0.07 0.05 0.035 0.025 0.018 0.012 0.008 0.005
+
+weakest: logic extracted
+	mkdir -p $(BUILD)/weakest
+	for corner in tt ss ff; do \
+	    ( for vin in $(WEAK_LEVELS); do \
+	          out=$(BUILD)/weakest/$$corner-$$vin; \
+	          $(SIGNOFF) sim $(CONFIG) wakeup --corner $$corner --at fin=915e6 --at vin=$$vin --out $$out -j 1 \
+	              > $$out.log 2>&1; \
+	          log=$$(ls $$out/spec/wakeup/*/command.log 2>/dev/null | head -1); \
+	          error=$$(sed -n 's/^lock_error_pct = //p' $$log 2>/dev/null); \
+	          slips=$$(sed -n 's/^slips = //p' $$log 2>/dev/null); \
+	          code=$$(sed -n 's/^final_code = //p' $$log 2>/dev/null); \
+	          if [ -n "$$error" ] && [ "$$slips" = 0 ] && awk "BEGIN { exit !($$error <= 0.1) }"; then \
+	              echo "$$corner $$vin V: locked, code $$code, lock error $$error %, slips $$slips"; \
+	          else \
+	              echo "$$corner $$vin V: failed, code $${code:-none}, lock error $${error:-none}, slips $${slips:-none}"; \
+	              break; \
+	          fi; \
+	      done > $(BUILD)/weakest/$$corner.txt ) & \
+	done; wait
+	cat $(BUILD)/weakest/tt.txt $(BUILD)/weakest/ss.txt $(BUILD)/weakest/ff.txt
+
 # ----------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------
@@ -185,6 +220,46 @@ model-amplitudes: logic extracted
 	        grep -q '^channels_failed = 0$$' $$log || status=1; \
 	        grep -h '^lock_pct\|^sweep\|^channels_failed' $$log | sed "s/^/$$corner $$vin V: /"; \
 	    done; \
+	done; exit $$status
+
+# ----------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------
+
+# The data files in doc/data/ and the curves in doc/, from the model and
+# lockrange runs in RUN_DIR and the runs of make model-amplitudes in
+# AMPLITUDE_DIR. RUN and AMP_RUN name the two runs in every data file
+# and on every curve, for example make datasheet-plots
+# RUN="clean-clone CI run of commit abc1234"
+# AMP_RUN="make model-amplitudes at commit abc1234". A missing file or
+# an unread line stops the target.
+AMPLITUDE_DIR ?= $(BUILD)/amplitudes
+AMP_RUN ?= the last make model-amplitudes in build/
+
+datasheet-plots:
+	tclsh scripts/datasheet_data.tcl $(RUN_DIR) $(AMPLITUDE_DIR) "$(RUN)" "$(AMP_RUN)" doc/data
+	gnuplot -e "folder='doc/data'; output='doc'" scripts/datasheet_plots.gp
+
+# The slicers' input-referred noise and added jitter at every corner,
+# estimated with .noise. Not part of CI; the results go to doc/.
+RECORDS       := tests/records/saulock_records.toml
+NOISE_FIGURES := rf_slicer_noise_uv rf_slicer_density_1mhz_nv rf_slicer_density_100mhz_nv \
+                 rf_slicer_resistor_uv rf_slicer_jitter_fs \
+                 osc_slicer_noise_uv osc_slicer_density_1mhz_nv osc_slicer_density_100mhz_nv \
+                 osc_slicer_resistor_uv osc_slicer_jitter_fs
+
+noise:
+	mkdir -p $(BUILD)/noise
+	status=0; \
+	for corner in tt ss ff; do \
+	    $(SIGNOFF) sim $(RECORDS) noise --corner $$corner --out $(BUILD)/noise/$$corner -j 1 \
+	        > $(BUILD)/noise/$$corner.log 2>&1 || status=1; \
+	    log=$$(ls $(BUILD)/noise/$$corner/spec/noise/*/run.log) || { status=1; continue; }; \
+	    test $$(echo $$log | wc -w) -eq 1 || { echo "expected one noise run at $$corner: $$log"; status=1; continue; }; \
+	    for figure in $(NOISE_FIGURES); do \
+	        grep -q "^$$figure = [-+0-9.eE]*[0-9]$$" $$log || { echo "$$corner: no $$figure"; status=1; }; \
+	    done; \
+	    grep -h '^[a-z]*_slicer_[a-z0-9_]* = ' $$log | sed "s/^/$$corner: /"; \
 	done; exit $$status
 
 signoff: all

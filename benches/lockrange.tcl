@@ -63,7 +63,7 @@ foreach {target code} [corerun::codes {902e6 915e6 928e6} $vin] {
         if {$edge >= 15.0} {
             append words " held every step to 15%"
         } elseif {$edge == 0.0} {
-            append words " lost before 4.5%"
+            append words " held no step up to 4.5%"
         } else {
             append words " held at [format %.4g $edge]%, slipped at [format %.4g [expr {$edge + 0.25}]]%"
         }

@@ -226,6 +226,45 @@ run. Every other code stayed as it was, and the wake-up times moved by
 cal_done starts from whatever phase the carrier and the tank have there
 (section 5.8).
 
+3.7 Count clock traced into the count's logic
+----------------------------------------------
+
+The first run of the stock flow defined the count clock on the q2
+port. q2 is also bit 1 of the count and reaches four gates of the
+count's comparison as data. OpenSTA carries a clock through
+combinational gates, and the tree builder took the comparison's nets
+for clock nets, so it buffered them as trees (clkbuf_16 chains on nets
+such as the carry of the count) and inserted delay buffers to balance
+them. A stop of propagation at those four pins (set_sense) did not stop
+the tree builder. The count clock is now defined on the six clock pins
+of the period counter, found from the q2 net in the constraints, and
+q1 and q2 as data are bounded as inputs of that clock. The tree builder
+then builds one tree for each clock and no tree on the count's logic.
+
+3.8 Setup repair stopped short
+------------------------------
+
+With a setup margin of 0.05 ns the flow's repair stopped at -0.01 ns on
+the path from trial[4] to restart at the slow view (1.60 V, 100 C,
+with the 5% derate), where two four-input OR gates take 1.1 ns each.
+Aiming the synthesis at a shorter period did not help, because the
+flow's ABC already takes its period in picoseconds from the
+constraints (4.3 read as 4.3 ps). A setup margin of 0.2 ns makes the
+repair size that path up, and the routed logic ends with 0.07 ns of
+setup slack at the slow view and 0.07 ns of hold slack at the fast view.
+
+3.9 Power of the stock clock tree
+---------------------------------
+
+The stock tree built of clkbuf_16 drew 1.04 mW at the slow view and
+1.52 mW at the fast view over one calibration at 915 MHz, two thirds of
+it in the tree. Over the 973 ns of a calibration that is 1.0 nJ at the
+slow view, against 2.6 nJ for the rest of the circuit from en to lock.
+The flow now offers the tree builder clkbuf_4 and clkbuf_8 only, which
+drive the 43 sinks with positive slack, and the logic draws 0.85 and
+1.25 mW (flow runs side by side on the same netlist and activity,
+before the change and after it).
+
 4. Oscillator and bank
 ======================
 
@@ -888,6 +927,72 @@ and the sweep could not catch either. The fault kept is the mirror's
 four output units drawn onto iref_osc, as copied from the oscillator's
 units without their drain renamed, which leaves the injection tail
 without current.
+
+5.18 Lock edge when the first step slips
+----------------------------------------
+
+The edge ladder steps the carrier outward from 4.5% after a 100 ns
+ramp, and reports the step before the one in which the core slipped.
+When the core slipped in the first step, it reported 4.25%, an offset
+that the ramp only passed through and the core never held for a step.
+This was found when the lock-range data of the datasheet were read
+from the runs of make model-amplitudes at 100 mV, where the ladders of
+tt and ss stopped 7 to 10 ns after the ramp reached 4.5%. A slip in the
+first step now returns no edge, as a slip in the ramp already did, and
+the model testbench then steps again from 0.25%. Rerun at 100 mV, the
+edge above the centre at the code for 915 MHz is 4.0% at tt and 4.25%
+at ss (held at 4.25%, slipped at 4.5%), and every channel of the sweep
+still calibrates and locks (make model-amplitudes runs of tt and ss at
+100 mV, working tree of commit dc30222 with the fix). No ladder of the
+CI runs at 150 mV slipped in its first step, so their figures stand.
+
+5.19 Energy from en to lock
+---------------------------
+
+The stretch row on energy asks for 2 nJ from en to lock, and the
+circuit takes 2.60 nJ at tt and 915 MHz (clean-clone CI run of commit
+aa25892), 1.44 mA on average over 1003 ns. The oscillator's tail and
+the reference run for the whole calibration, and the five windows of
+128 carrier cycles take 700 of those 1003 ns. Three changes were each
+tried in a copy of the working tree of commit dc30222, with one
+wake-up at tt and 915 MHz on the extracted core (signoff sim of the
+wakeup testbench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Energy
+     - Wake-up
+     - Code, error at the code
+   * - Reference's oscillator output cut from four units to three
+       (tail 0.54 instead of 0.72 mA)
+     - 2.14 nJ
+     - 963 ns
+     - 13, +0.09%
+   * - Windows of 64 carrier cycles (window 16 clk, centre count 64,
+       first-step floor 48, carrier gap 5 against twice the check count)
+     - 1.69 nJ
+     - 652 ns
+     - 15, -1.05%
+   * - Both
+     - 1.45 nJ
+     - 647 ns
+     - 13, +0.09%
+
+The lower tail alone misses the goal. Halved windows meet it, because
+the energy follows the time, but they halve the count's resolution to
+1.6% a count, so the worst calibration error of the band sweep would
+roughly double from 0.9%, and they cut the carrier test's margin
+against the tank's own signal from 14 counts to 7 (section 3.6).
+The lower tail would also take the tank's swing at code 31 at ss, 146 mV
+at 0.72 mA, to about 110 mV if it scales with the tail current, below
+the 120 mV of the project's swing row; that corner was not run. Neither change
+was adopted in this issue, since each moves every whole-circuit row,
+the model's sweep, the logic testbench's cases and the no-carrier rows,
+and all of them would need to be run again. The row stays unmet, with
+2.60 nJ as its best figure on the circuit as built, and the logic's own
+switching adds 0.82 to 1.21 nJ to it (section 3.9).
 
 6. Layout
 =========

@@ -102,7 +102,14 @@ the schematic unless the extracted core is named.
        showed negative setup slack.
      - moderate
      - Asynchronous clock groups with bounded crossings.
-     - The flow testbench, not built yet (pending). The logic
+     - The flow testbench (flow/saulock_sar.sdc) sets clk and the count
+       clock as asynchronous groups that keep their paths, bounds the
+       count to its read by 8 ns and clr to the counter by one clk
+       period with set_max_delay -ignore_clock_latency (OpenSTA's form
+       of -datapath_only), and checks no hold across them. Its rows
+       flow_violations, flow_setup and flow_hold run in CI and were met
+       in signoff sim of the flow testbench at the working tree of commit dc30222 (0 violations, 0.070 ns setup slack at the slow
+       view, 0.071 ns hold slack at the fast view). The logic
        testbench's case of a window that closes within 100 ps of a q2
        edge runs in CI (logic_bench, met in the clean-clone CI run of
        commit aa25892): the count read equals the tank

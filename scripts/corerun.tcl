@@ -216,8 +216,8 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
 # 0.5, because a core that beats faster than the filter averages the
 # products away, and the phase read from them is then meaningless. A
 # step 0.25% past the edge slips within about 40 ns, well inside a step.
-# Returns the last offset held for a whole step (0 when the ramp was
-# lost, maximum when every step held) and the smallest |I| + |Q| seen
+# Returns the last offset held for a whole step (0 when the ramp or the
+# first step was lost, maximum when every step held) and the smallest |I| + |Q| seen
 # until 20 ns before the stop, which shows that the detector read a
 # steady phase while locked.
 proc corerun::edge {code centre sign vin {start 4.5} {step 0.25} {maximum 15.0} {dwell 110e-9}} {
@@ -288,8 +288,13 @@ proc corerun::edge {code centre sign vin {start 4.5} {step 0.25} {maximum 15.0} 
     if {$stopped <= $lock + $ramp} {
         return [list 0.0 $size]
     }
-    # the step in which the run stopped was lost; the one before it held
+    # The step in which the run stopped was lost, and the one before it
+    # held. A slip in the first step leaves no step held, since the ramp
+    # only passed through the offsets below start.
     set lost [apply $offset_at $stopped $lock $ramp $dwell $start $step]
+    if {$lost < $start + $step / 2} {
+        return [list 0.0 $size]
+    }
     return [list [expr {$lost - $step}] $size]
 }
 

@@ -428,6 +428,7 @@ module saulock_logic_bench;
 
   initial begin
     string dir;
+    string activity;
 
     if (!$value$plusargs("params_dir=%s", dir)) dir = `PARAMS_DIR;
     tt_table = {dir, "/saulock_tt.txt"};
@@ -452,6 +453,29 @@ module saulock_logic_bench;
           && cal_done === 1'b0,
           $sformatf("expected code 0, cal_done 0, inj_en 0, rf_en 1, win 0, clr 1; %s, win %b, clr %b",
                     outputs(), win, clr));
+
+    // With +activity=FILE the bench runs the calibration at 915 MHz on
+    // the tt table alone, dumps the logic from en's rise to cal_done for
+    // the flow's power report, and ends there.
+    if ($value$plusargs("activity=%s", activity)) begin
+      scene(tt_table, 915e6, 150.0);
+      fork
+        begin
+          realtime dump_start;
+          @(posedge en);
+          dump_start = $realtime;
+          $dumpfile(activity);
+          $dumpvars(0, model.sar);
+          @(posedge cal_done);
+          $dumpflush;
+          $display("activity from en to cal_done: %0.3f ns, code %0d", $realtime - dump_start, code);
+          $display("activity_ns = %0.3f", $realtime - dump_start);
+          $finish;
+        end
+      join_none
+      from_start("915 MHz, tt table, activity");
+      $fatal(1, "cal_done never rose in the activity run");
+    end
 
     // carrier from en, band edges and centre at each corner's tank
     scene(tt_table, 902e6, 150.0); from_start("902 MHz, tt table");

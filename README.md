@@ -62,11 +62,12 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 | Phase margin, carrier slicer / oscillator slicer | at least 45 deg | 87.5 / 85.0 deg | schematic | stability |
 | Sleep current at 70 C, entered from a running state | at most 2 uA | 0.019 uA | extracted core | sleep |
 | Stretch: lock with a 100 mV carrier | at most 0.1% | 1.3e-6 % | extracted core | wakeup |
-| Stretch: energy from enable to lock | at most 2 nJ | 2.60 nJ, unmet | extracted core | wakeup |
+| Stretch: energy from enable to lock | at most 2 nJ | 2.60 nJ, unmet, without the logic's switching | extracted core | wakeup |
+| Own, reported: the logic's energy over one calibration, slow / fast view | reported | 0.82 / 1.21 nJ | flow | flow |
 | Model wake-up against transistors at 915 MHz | within 15% | -1.78 % (985 against 1003 ns) | model and extracted core | model |
 | Channels of 500 kHz from 902 to 928 MHz that fail calibration or lock | 0 | 0 (worst free-running error +0.80 %) | model | model |
 | Logic bench failures around the model, unknown outputs after reset | 0, 0 | 0 (35 cases), 0 (RTL and netlist) | model | logic |
-| Flow violations and slack | 0, 0 ns | not built | | flow |
+| Flow violations, setup and hold slack, slow and fast views | 0, 0 ns, 0 ns | 0, 0.070 ns, 0.071 ns | flow | flow |
 | Own: prescaler count against slicer edges | 0 | 0 | schematic | prescaler |
 | Own: tank swing per side, code 0 / code 31 | 120 to 450 mV | 312 / 217 mV | extracted core | core |
 | Own: clk_out duty, free-running, code 0 / code 31 | 45 to 55% | 50.8 / 50.6 % | extracted core | core |
@@ -76,6 +77,10 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 | Own, reported: leak of the tank at rf_in and supply current with no carrier | reported | 14.7 mV peak to peak, 1.49 mA | extracted core | nocarrier |
 | Own, reported: edge of the holding range below / above the centre, code for 915 MHz | reported | 7.00 / 6.25 % | extracted core | lockrange |
 | Core configuration: clk_out duty of the drawn core alone into 50 fF, codes 0 and 31 | 45 to 55% | 50.70 to 51.01 % | layout (signoff/saulock_core.toml) | core |
+
+The datasheet, `doc/datasheet.rst`, gives every row at every corner with the code tables, the lock range against code and carrier amplitude, the weakest carrier that locks, the currents, start-up, the special cases and a noise estimate, with its curves.
+
+Every whole-circuit run holds the logic as RTL under d_cosim, which draws no supply current, so the energy from enable to lock (2.60 nJ at tt, extracted core) leaves out the logic's own switching. The wakeup_energy row judges that figure alone. The flow testbench computes the logic's share with OpenSTA on the routed netlist, from the activity of the logic testbench's calibration at 915 MHz: 0.82 nJ at the slow view and 1.21 nJ at the fast view (flow testbench, signoff sim of the flow testbench at the working tree of commit dc30222), so a wake-up takes 3.4 to 3.8 nJ in all.
 
 The lockrange testbench steps the carrier outward to 5.25% for the 3% row. At the code for 915 MHz it then finds the edge itself, by stepping the carrier outward by 0.25% every 110 ns from 4.5% until a phase detector in the testbench sees the core slip (design notes 5.11). The band-edge calibration rows come from the wake-up runs, whose command runs the core at the calibrated code and at the middle code with injection off after the whole circuit has locked (design notes 5.14).
 
@@ -129,6 +134,7 @@ The tools below must be on the path. `.ci/run` installs the Debian packages that
 | Magic | Layout from the kit's device generators (`make layout`) |
 | KLayout Python module | Layout plots (`make layout-plot`) |
 | gnuplot (Debian package gnuplot-nox) | Waveform plot of `make wakeup` |
+| OpenROAD flow scripts under FLOW_HOME, with OpenROAD and KLayout | The logic's floorplan, placement, clock tree, routing, rule check, timing and power (flow testbench) |
 | SKY130 PDK under PDK_ROOT | Device models and standard cells |
 
 The targets are listed in the following table.
@@ -143,8 +149,12 @@ The targets are listed in the following table.
 | `make modelfault` | The model's lock term rebuilt at tt from one lock-range run, with the other terms from `model/params`, and the 53-channel sweep; fails when a channel fails (the planted circuit fault of the model runs it) |
 | `make model-amplitudes` | The same sweep at carrier peaks of 100 and 200 mV at tt, ss and ff, each with its own lock term |
 | `make model-params RUN_DIR=...` | Copies the model testbench's parameter files of a sign-off run into `model/params/` |
+| `make flow` | The flow testbench alone: the logic through the stock OpenROAD flow on sky130hd, with its violations, slack and power over one calibration (`flow/config.mk`, `flow/saulock_sar.sdc`) |
+| `make weakest` | The whole circuit at 915 MHz at each corner with the carrier stepped down from 70 mV until it fails to lock; results in `doc/datasheet.rst` |
+| `make noise` | The slicers' noise and added jitter from .noise at tt, ss and ff; results in `doc/noise.rst` |
+| `make datasheet-plots RUN_DIR=... RUN="..." AMP_RUN="..."` | The datasheet's curves in `doc/` and their data in `doc/data/`, from a sign-off run and the runs of `make model-amplitudes` |
 | `make layout-plot` | PNGs of the drawn core and bank from their GDS with KLayout |
-| `make results RUN="..."` | `doc/results.md`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
+| `make results RUN="..."` | `doc/results.md` and the datasheet's `doc/results_table.rst`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
 | `make signoff` | `signoff run signoff/saulock.toml`, most of a CI run: its spec check took 31.5 of the 32 minutes of the clean-clone CI run of commit c1abff5 on 8 cores |
 | `bash .ci/run` | Everything CI does |
 
