@@ -529,191 +529,81 @@ stopped after its first code.
 5.10 Testbench minutes in CI
 ----------------------------
 
-The table below gives the minutes of single-thread runs of each
-testbench, as printed by ``scripts/bench_minutes.tcl`` at the end of
-three clean-clone CI runs on 8 cores. Commit aa8eaa2 holds the new
-sleep testbench and the calibration run stopped at cal_done, commit
-186d03e adds the reltol of 3e-3, and commit 2a61a5f the stepped
-lockrange.
+The table gives the minutes of single-thread runs of each testbench in
+the clean-clone CI run of commit aba2cc4 on 8 cores, in a fresh folder
+with a copy of the shared documents and an empty HOME and nothing else
+on the machine, as printed by ``scripts/bench_minutes.tcl``. A run's
+wall time is its CPU time, since each runs on one thread. Earlier runs
+are in the history of this file.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - aa8eaa2
-     - 186d03e
-     - 2a61a5f
-   * - wakeup
-     - 8
-     - 107.6
-     - 82.5
-     - 66.1
+     - CPU minutes
+     - Longest run
    * - calibration
-     - 14
-     - 149.6
-     - 114.0
-     - 90.9
-   * - lockrange
-     - 3
-     - 88.0
-     - 84.3
-     - 45.6
-   * - sleep
-     - 3
-     - 43.9
-     - 46.3
-     - 30.5
+     - 8
+     - 50.2
+     - 6.5
    * - core
      - 3
-     - 8.2
-     - 8.7
-     - 5.2
+     - 6.4
+     - 2.1
+   * - flow
+     - 1
+     - 3.1
+     - 3.1
+   * - lockrange
+     - 3
+     - 86.4
+     - 29.5
+   * - logic
+     - 1
+     - 0.3
+     - 0.3
+   * - model
+     - 3
+     - 60.6
+     - 20.8
+   * - nocarrier
+     - 3
+     - 19.0
+     - 6.8
    * - prescaler
      - 3
-     - 6.7
-     - 6.9
-     - 4.5
-   * - stability and startup
-     - 6
-     - 0.4
-     - 0.4
-     - 0.3
+     - 5.1
+     - 1.8
+   * - sleep
+     - 3
+     - 28.0
+     - 11.1
+   * - stability
+     - 3
+     - 0.0
+     - 0.0
+   * - startup
+     - 3
+     - 0.1
+     - 0.1
+   * - wakeup
+     - 8
+     - 83.6
+     - 11.2
    * - total
      -
-     - 404.4
-     - 343.1
-     - 243.2
-   * - CI, wall time
+     - 342.8
      -
-     - 61
-     - 53
-     - 36
 
-The clean-clone CI run of commit 7c3ea25, with the new reference kick,
-the tie rule, the bank of unit cells and the core configuration, took
-42 minutes, while ``make crossings`` used two to three further cores
-for its first 25 minutes. Its single-thread minutes were: wakeup 81.7
-(8 runs), calibration 101.9 (14), lockrange 51.3 (3, 17.6 at most),
-sleep 27.2 (3), core 5.7, prescaler 4.6, stability and startup 0.1, in
-all 272.5, and 2.0 for the core configuration's own testbench.
-
-The wake-up and calibration runs of 186d03e and 2a61a5f are the same
-decks at the same settings, yet took a fifth less in the later run, so
-the machine's speed moved by about that much between runs. A saving is
-therefore judged from runs made side by side (sections 5.6 to 5.9), and
-the CI time is taken to lie between 35 and 45 minutes. In the last
-15 minutes of the run of 186d03e, up to three runs of signoff sim ran
-beside it on the same machine. The longest runs
-are the lockrange command (16 minutes a corner) and the sleep testbench
-(12 minutes at ff), and both start last, after the 22 whole-circuit
-runs, because the runs are taken in the order of the rows.
-
-The clean-clone CI run of commit 9e73fd7, the first with the extracted
-core and the lock-range edge, took 65 minutes: wakeup 100.7 (8 runs),
-calibration 127.5 (14), lockrange 105.8 (3, 42.5 at most), sleep 34.1,
-core 7.6, prescaler 5.6, stability and startup 0.1, in all 381.4. The
-lockrange command started 22 minutes in, after the whole-circuit runs,
-and at ss its edge run went on to 15% below the centre, because the
-phase detector missed the slip (section 5.11), so it ended last. Commit
-88dbd27 moved the edge into its own command (lockedge), stopped the
-ladder where the phase vector collapses, and left the middle-code run
-out of the eight mismatch runs. Its CI run took 42 minutes, but its
-lockrange command failed at once: the split had left the loop over the
-codes without its closing brace (commit b5d8fa1 closes it; both
-commands were then checked on stub procedures). Its other minutes were
-wakeup 73.5, calibration 99.4, lockedge 43.6 (15.4 at most), sleep 34.0,
-core 8.1, prescaler 5.5, in all 264.2; the wake-up runs, the same decks
-as in 9e73fd7, took a quarter less, so the machine's speed moved again.
-Moving the command benches first in signoff/saulock.toml did not change
-the order, which follows the rows of the locked limits file. The
-clean-clone CI run of commit b5d8fa1 took 49 minutes (the last runs of
-the run of 88dbd27 shared the machine for its first 5 minutes): wakeup
-87.8 (8 runs), calibration 104.5 (14), lockrange 60.6 (3, 20.8 at most),
-lockedge 41.4 (3, 14.4 at most), sleep 35.4, core 7.6, prescaler 5.3,
-stability and startup 0.1, in all 342.8, and 3.8 for the core
-configuration's testbench. The lockrange command starts about 20
-minutes in and sets the end of the run. The same circuits and
-testbenches, committed again as commits a14da38, 1f53e82 and 71d89c7,
-took 46 minutes in the clean-clone CI run of commit 71d89c7, with
-nothing else on the machine: wakeup 83.2 (8 runs, 11.0 at most),
-calibration 96.2 (14, 8.0 at most), lockrange 56.7 (3, 19.6 at most),
-lockedge 39.2 (3, 13.8 at most), sleep 35.9 (15.2 at most), core 7.7,
-prescaler 5.0, stability and startup 0.1, in all 324.1, and 2.2 for the
-core configuration's testbench. Every row's figure at every corner in
-that run equals the one of the run of b5d8fa1 (doc/results.md,
-generated from each run, did not change). Commit 5ab3e4c changed only
-how the slicer's layout script empties its cell and places its ports
-(the GDS of the slicer and the core had the same shapes and labels, and
-the merged extracted core was the same file apart from its comment
-lines). Its clean-clone CI run took 48 minutes: wakeup 74.9, calibration
-102.6, lockrange 64.0 (22.1 at most), lockedge 41.2, sleep 40.2, core
-8.3, prescaler 5.3, stability and startup 0.2, in all 336.7, and 2.4 for
-the core configuration's testbench, with every row's figure at every
-corner the same as in the run of 71d89c7.
-
-The clean-clone CI run of commit 67381fd, with the mended logic, the
-wakeup command that also gives the band-edge calibration rows, the lock
-edge inside the lockrange command and the nocarrier testbench, took 48
-minutes with nothing else on the machine: lockrange 94.3 (3 runs, 32.1
-at most), wakeup 99.5 (8, 14.5 at most), sleep 60.5 (3, 23.2 at most),
-calibration 57.2 (8 mismatch samples, 7.5 at most), nocarrier 23.2 (3,
-8.6 at most), core 8.1, prescaler 5.2, stability and startup 0.1, in all
-348.1, and 2.6 for the core configuration's testbench. The nocarrier
-runs started 37 to 38 minutes into sign-off and ended it at 46.8
-minutes. Section 5.15 gives what was changed: every run now uses the
-KLU solver. The clean-clone CI run of commit c1abff5, which differs from
-67381fd in that alone, took 32 minutes with nothing else on the machine,
-31.5 of them in the spec check of signoff/saulock.toml: wakeup 73.5
-(8 runs, 9.6 at most), lockrange 73.3 (3, 25.2 at most), calibration
-46.4 (8, 6.2 at most), sleep 24.9 (3, 9.6 at most), nocarrier 18.4 (3,
-6.4 at most), core 6.5, prescaler 4.6, stability and startup 0.1, in
-all 247.7, and 1.9 for the core configuration's testbench. The
-lockrange runs, which start first, ended at 25 minutes, and the
-nocarrier runs, from 24 to 31 minutes in, ended the spec check with the
-prescaler runs. Every row's figure equals that of the run of 67381fd to
-the fourth digit, except the sleep current (0.01867, 0.01635 and
-0.04764 uA at tt, ss and ff, against 0.01864, 0.01546 and 0.04660 uA),
-the locked error at ff and 902 MHz (7.9e-5 against 1.0e-4%) and the
-leak at ff (21.74 against 21.75 mV). On a machine with 2 cores the 247.7 minutes would take about
-124 minutes, more than the 120 that CI is given there. The clean-clone
-CI run of commit 560157c, which adds only documents and a shared set-up
-task in the logic's Icarus test, took 32 minutes with 246.4 minutes of
-runs (wakeup 74.5, lockrange 74.6, calibration 43.4, sleep 25.1,
-nocarrier 17.6, core 6.1, prescaler 5.1, stability and startup 0.1, and
-2.2 for the core configuration), and every one of its 120 figures
-equals that of the run of c1abff5. A further clean-clone CI run, of
-commit 964c685 (documents only on top of 560157c), in a fresh folder
-with a copy of the shared documents beside it and an empty HOME, took
-37 minutes with 279.1 minutes of runs (wakeup 87.6, lockrange 85.6,
-calibration 46.0, sleep 31.6, nocarrier 17.7, core 6.0, prescaler 4.5,
-stability and startup 0.1, and 2.1 for the core configuration). Its
-figures gave the same doc/results.md to the last digit, so the machine
-ran the same decks about an eighth slower.
-
-The clean-clone CI run of commit aa25892, which adds the model
-testbench, the logic testbench and two faults, ran in a fresh folder
-with a copy of the shared documents and an empty HOME, but not alone:
-``make model-amplitudes`` (one run at a time, 31.8 CPU minutes) shared
-the machine for its first 32 minutes. The spec check of
-signoff/saulock.toml took 51 minutes, with 393.4 minutes of runs:
-wakeup 101.1 (8 runs, 14.3 at most), lockrange 98.9 (3, 33.6 at most),
-model 73.5 (3, 25.0 at most), calibration 55.5 (8, 7.3 at most), sleep
-32.0 (3, 13.1 at most), nocarrier 19.5 (3, 6.9 at most), core 7.7,
-prescaler 4.7, logic 0.3, stability and startup 0.1. The testbenches
-that ran in the CI run of commit 964c685 took 319.6 minutes here
-against 279.1 there, so the machine ran the same decks about a seventh
-slower, and the model testbench's 25 minutes at its longest corner lie
-above the 21 CPU minutes that it is allowed. In the signoff sim runs
-that made model/params, with seven other runs on the machine, it took
-20.8, 18.9 and 20.4 minutes at tt, ss and ff. The fault stage took 8
-minutes (475 s): make modelfault passed on the clean copy and failed
-on the patched one, and the logic fault and the start-up fault were
-caught. The whole CI run took 60 minutes, SIGNOFF OPEN with only the
-flow rows open in signoff/saulock.toml and SIGNOFF PASS in
-signoff/saulock_core.toml. That is at the 60 minutes allowed, not under
-them, and it was not measured alone; a run with nothing else on the
-machine was not made.
+The spec check of signoff/saulock.toml took 44.5 minutes, the fault
+stage 484 s and the whole CI run 54 minutes, against 60 allowed.
+Sign-off starts the runs in the order of the rows, the locked file's
+first, so the lockrange, model, logic and flow testbenches start
+together, and the flow ends in its first four minutes. The model
+testbench's longest corner took 20.8 minutes, inside its 21. On a
+machine with 2 cores the 342.8 minutes of runs alone would take about
+2.9 hours, well above the 120 minutes of CI there.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------
@@ -850,7 +740,7 @@ less.
 5.15 Matrix solver
 ------------------
 
-The clean-clone CI run of commit 67381fd took 48 minutes (section 5.10),
+The clean-clone CI run of commit 67381fd took 48 minutes,
 over the 45 that the issue on operation without a carrier allows. The
 sleep testbench had grown to 60.5 minutes of runs (23.2 at ff), since
 the logic grew to 206 kit cells, and the nocarrier runs, whose rows are

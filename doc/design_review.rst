@@ -108,7 +108,7 @@ the schematic unless the extracted core is named.
        period with set_max_delay -ignore_clock_latency (OpenSTA's form
        of -datapath_only), and checks no hold across them. Its rows
        flow_violations, flow_setup and flow_hold run in CI and were met
-       in signoff sim of the flow testbench at the working tree of commit dc30222 (0 violations, 0.070 ns setup slack at the slow
+       in the clean-clone CI run of commit aba2cc4 (0 violations, 0.070 ns setup slack at the slow
        view, 0.071 ns hold slack at the fast view). The logic
        testbench's case of a window that closes within 100 ps of a q2
        edge runs in CI (logic_bench, met in the clean-clone CI run of
@@ -134,7 +134,9 @@ the schematic unless the extracted core is named.
        seven other runs on the machine. The logic fault reruns only the
        logic testbench (about 20 s). In the clean-clone CI run of commit
        aa25892 the fault stage took 8 minutes and caught all three faults
-       of signoff/saulock.toml, and the whole run took 60 minutes (design
+       of signoff/saulock.toml, and the whole run took 60 minutes. The
+       clean-clone CI run of commit aba2cc4, alone on the machine, took
+       54 minutes with the flow added, its fault stage 484 s (design
        notes 5.10).
    * - 9
      - The energy budget was wrong and the 2 nJ stretch goal is out of

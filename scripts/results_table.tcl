@@ -111,6 +111,10 @@ proc netlist_of {bench} {
     if {[llength $paths] == 0} {
         return "not run"
     }
+    # the flow testbench simulates nothing and reads the routed logic
+    if {[glob -nocomplain [file join $spec $bench * orfs]] ne ""} {
+        return "routed logic"
+    }
     set text [slurp [lindex $paths 0]]
     if {![regexp -nocase -line {^\s*\.subckt\s+saulock_core\s} $text]} {
         return "schematic, no core"

@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit c1abff5, whose circuits and testbenches are those of this commit. That CI run took 32 minutes on 8 cores, with 247.7 minutes of single-thread testbench runs and nothing else running on the machine. Every whole-circuit run (wakeup, calibration, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The model rows and the logic rows come from the clean-clone CI run of commit aa25892, which adds the real-number model (`doc/model.rst`); every other figure of that run equals the one below to the printed digit. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last change, which they do not cover).
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit aba2cc4, with a copy of the shared documents beside it, an empty HOME and nothing else running on the machine. That CI run took 54 minutes on 8 cores, with 342.8 minutes of single-thread testbench runs, and both configurations ended in SIGNOFF PASS. Every figure of it other than the flow rows equals that of the earlier clean-clone CI runs of commits c1abff5 and aa25892 (model and logic rows) to the printed digit. Every whole-circuit run (wakeup, calibration, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is described in `doc/model.rst`. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last change, which they do not cover).
 
 ### 2.1 Typical corner
 
@@ -80,7 +80,7 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 
 The datasheet, `doc/datasheet.rst`, gives every row at every corner with the code tables, the lock range against code and carrier amplitude, the weakest carrier that locks, the currents, start-up, the special cases and a noise estimate, with its curves.
 
-Every whole-circuit run holds the logic as RTL under d_cosim, which draws no supply current, so the energy from enable to lock (2.60 nJ at tt, extracted core) leaves out the logic's own switching. The wakeup_energy row judges that figure alone. The flow testbench computes the logic's share with OpenSTA on the routed netlist, from the activity of the logic testbench's calibration at 915 MHz: 0.82 nJ at the slow view and 1.21 nJ at the fast view (flow testbench, signoff sim of the flow testbench at the working tree of commit dc30222), so a wake-up takes 3.4 to 3.8 nJ in all.
+Every whole-circuit run holds the logic as RTL under d_cosim, which draws no supply current, so the energy from enable to lock (2.60 nJ at tt, extracted core) leaves out the logic's own switching. The wakeup_energy row judges that figure alone. The flow testbench computes the logic's share with OpenSTA on the routed netlist, from the activity of the logic testbench's calibration at 915 MHz: 0.82 nJ at the slow view and 1.21 nJ at the fast view (flow testbench of the clean-clone CI run of commit aba2cc4), so a wake-up takes 3.4 to 3.8 nJ in all.
 
 The lockrange testbench steps the carrier outward to 5.25% for the 3% row. At the code for 915 MHz it then finds the edge itself, by stepping the carrier outward by 0.25% every 110 ns from 4.5% until a phase detector in the testbench sees the core slip (design notes 5.11). The band-edge calibration rows come from the wake-up runs, whose command runs the core at the calibrated code and at the middle code with injection off after the whole circuit has locked (design notes 5.14).
 
