@@ -603,7 +603,11 @@ first, so the lockrange, model, logic and flow testbenches start
 together, and the flow ends in its first four minutes. The model
 testbench's longest corner took 20.8 minutes, inside its 21. On a
 machine with 2 cores the 342.8 minutes of runs alone would take about
-2.9 hours, well above the 120 minutes of CI there.
+2.9 hours, well above the 120 minutes of CI there. A second
+clean-clone CI run, of commit c460412 (documents and a label of the
+results table on top of aba2cc4), took 55 minutes under the same
+conditions, with 347.8 minutes of runs and a fault stage of 494 s, and
+gave the same results table to the last digit.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------
