@@ -3,22 +3,13 @@
 # ----------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts corerun.tcl]
 
-proc setting {name default} {
-    global env
-    if {[info exists env($name)] && $env($name) ne ""} {
-        return $env($name)
-    }
-    return $default
-}
-
-set folder [file normalize [setting SIGNOFF_DIR [file join $root build flow bench]]]
+set folder [file normalize [corerun::setting SIGNOFF_DIR [file join $root build flow bench]]]
 file mkdir $folder
 
 foreach name {FLOW_HOME PDK_ROOT} {
-    if {[setting $name ""] eq ""} {
-        error "$name is not set"
-    }
+    corerun::setting $name ""
 }
 foreach tool {make openroad yosys klayout iverilog vvp} {
     if {[auto_execok $tool] eq ""} {

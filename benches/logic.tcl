@@ -3,16 +3,9 @@
 # ----------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts corerun.tcl]
 
-proc setting {name default} {
-    global env
-    if {[info exists env($name)] && $env($name) ne ""} {
-        return $env($name)
-    }
-    return $default
-}
-
-set folder [file normalize [setting SIGNOFF_DIR [file join $root build logic bench]]]
+set folder [file normalize [corerun::setting SIGNOFF_DIR [file join $root build logic bench]]]
 file mkdir $folder
 
 # ----------------------------------------------------------------------
@@ -25,10 +18,7 @@ foreach tool {iverilog vvp} {
     }
 }
 
-set pdk [setting PDK_ROOT ""]
-if {$pdk eq ""} {
-    error "PDK_ROOT is not set, so the kit's Verilog models cannot be found"
-}
+set pdk [corerun::setting PDK_ROOT ""]
 set kit [file join $pdk sky130A libs.ref sky130_fd_sc_hd verilog]
 set rtl [file join $root rtl saulock_sar.sv]
 set gates [file join $root build logic saulock_sar_gates.v]
