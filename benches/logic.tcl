@@ -96,12 +96,18 @@ set arguments [list +params_dir=$params]
 set compiled [compile logic_rtl {} [list $bench $model $rtl]]
 set failures [figure [run logic_rtl $compiled $arguments] failures logic_rtl]
 
-set arguments [list +params=[file join $params saulock_tt.txt]]
-set compiled [compile reset_rtl {} [list $reset $model $rtl]]
-set unknown_rtl [figure [run reset_rtl $compiled $arguments] unknown_outputs reset_rtl]
-
-set compiled [compile reset_gates $gate_flags [list $reset $model {*}$gate_sources]]
-set unknown_gates [figure [run reset_gates $compiled $arguments] unknown_outputs reset_gates]
+# reset test, each power-up on both views
+set unknowns 0
+set rtl_compiled [compile reset_rtl {} [list $reset $model $rtl]]
+set gates_compiled [compile reset_gates $gate_flags [list $reset $model {*}$gate_sources]]
+foreach power_up {por_en_high por_en_low en_low} {
+    set arguments [list +params=[file join $params saulock_tt.txt] +power_up=$power_up]
+    foreach view {rtl gates} {
+        set name reset_${view}_$power_up
+        set compiled [set ${view}_compiled]
+        incr unknowns [figure [run $name $compiled $arguments] unknown_outputs $name]
+    }
+}
 
 puts "failures = $failures"
-puts "unknown_outputs = [expr {$unknown_rtl + $unknown_gates}]"
+puts "unknown_outputs = $unknowns"

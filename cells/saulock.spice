@@ -16,7 +16,7 @@ xrf_divider vdd vss rf_on rf_clk vdd vss rf_half logic_clk saulock_prescaler
 * oscillator count
 xosc_divider vdd vss en osc_clk win clr q1 q2 saulock_prescaler
 
-xlogic vdd vss logic_clk en q1 q2 code4 code3 code2 code1 code0
+xlogic vdd vss logic_clk en vdd q1 q2 code4 code3 code2 code1 code0
 + inj_en rf_en win clr cal_done saulock_logic
 
 * wire estimates

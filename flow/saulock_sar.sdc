@@ -42,10 +42,10 @@ set_max_delay 4.3 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks c
 set_false_path -hold -from [get_clocks count_clk] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks clk]       -to [get_clocks count_clk]
 
-# en clears the reset synchroniser at once and leaves it through two
-# registers, so its own timing to clk is not a path.
-set_input_delay 0 -clock clk [get_ports en]
-set_false_path -from [get_ports en]
+# en and por_n clear the reset synchroniser at once and leave it through
+# two registers, so their own timing to clk is not a path.
+set_input_delay 0 -clock clk [get_ports {en por_n}]
+set_false_path -from [get_ports {en por_n}]
 
 # Every output, win and clr to the prescaler among them, settles within
 # one clk period of the edge that launched it.

@@ -7,7 +7,9 @@
 // The analog blocks of saulock around the logic as it ships: the tank
 // with its bank and injection, the carrier slicer and its prescaler, and
 // the gated oscillator prescaler. The logic is the module saulock_sar,
-// which the synthesised gate netlist of the same name can replace.
+// which the synthesised gate netlist of the same name can replace. The
+// analog blocks run while en and por_n are both high, as the circuit's
+// will once the power-on reset is wired to them.
 //
 // Every number comes from a parameter file read at run time by
 // load_params (see the task for its format). A bench then sets the
@@ -18,6 +20,7 @@
 
 module saulock_model (
   input  logic       en,
+  input  logic       por_n,       // power-on reset, active low
   output logic       clk_out,     // the tank's square wave
   output logic       cal_done,
   output logic [4:0] code,
@@ -46,7 +49,7 @@ module saulock_model (
   real   lock_pct      = 0.0;
   real   lock_mv       = 0.0;
 
-  real   start_ns      = 0.0;     // first tank cycle after en rises
+  real   start_ns      = 0.0;     // first tank cycle after enable rises
   real   leak_mv       = 0.0;     // peak of the tank's own signal at rf_in
   real   threshold_mv  = 0.0;     // least peak the carrier slicer squares
   real   slicer_ns     = 0.0;     // carrier slicer's start after its enable
@@ -193,7 +196,7 @@ module saulock_model (
     span_on = 1'b0;
   endtask
 
-  // the tank's first cycle, ns after en rises, from the next rise on
+  // the tank's first cycle, ns after enable rises, from the next rise on
   task automatic set_start(input real ns);
     if (ns < 0.0) $fatal(1, "saulock_model: start delay of %g ns", ns);
     start_ns = ns;
@@ -246,20 +249,23 @@ module saulock_model (
     return 0.5e9 / f_mid;
   endfunction
 
+  // analog enable
+  wire enable = en & por_n;
+
   real theta_osc = 0.0;           // cycles since the tank started
   real edge_ns   = 0.0;           // time of the next tank edge
   real tank_edge_ns = 0.0;        // exact time of the last tank edge
   bit  running   = 1'b0;
 
-  always @(posedge en)
-    if (!loaded) $fatal(1, "saulock_model: en rose before any parameter file was loaded");
+  always @(posedge enable)
+    if (!loaded) $fatal(1, "saulock_model: enable rose before any parameter file was loaded");
 
-  // The tank starts start_ns after en rises, from phase 0 (a rising edge
-  // of clk_out), and stops when en falls.
+  // The tank starts start_ns after enable rises, from phase 0 (a rising
+  // edge of clk_out), and stops when enable falls.
   initial begin
     clk_out = 1'b0;
     forever begin
-      @(posedge en);
+      @(posedge enable);
       fork
         begin
           #(start_ns);
@@ -276,7 +282,7 @@ module saulock_model (
             clk_out   = ~clk_out;
           end
         end
-        @(negedge en);
+        @(negedge enable);
       join_any
       disable fork;
       running = 1'b0;
@@ -322,9 +328,9 @@ module saulock_model (
   // Carrier slicer and its prescaler
   // ----------------------------------------------------------------------
 
-  // The slicer runs slicer_ns after en and rf_en are both high, and stops
-  // at once when either falls.
-  wire  slicer_enable = en & rf_en;
+  // The slicer runs slicer_ns after enable and rf_en are both high, and
+  // stops at once when either falls.
+  wire  slicer_enable = enable & rf_en;
   logic slicer_on = 1'b0;
 
   initial forever begin
@@ -377,23 +383,23 @@ module saulock_model (
 
   // The window gate samples win at the tank's rising edge, and stage 1
   // toggles on the following falling edge when the gate is open. Stage 2
-  // toggles on stage 1's falling edge. Both clear on clr and while en is
-  // low, as at power-up.
+  // toggles on stage 1's falling edge. Both clear on clr and while enable
+  // is low, as at power-up.
   logic gate   = 1'b0;
   logic osc_q1 = 1'b0;
   logic osc_q2 = 1'b0;
 
-  always @(posedge clk_out or negedge en)
-    if (!en) gate <= 1'b0;
-    else     gate <= win;
+  always @(posedge clk_out or negedge enable)
+    if (!enable) gate <= 1'b0;
+    else         gate <= win;
 
-  always @(negedge clk_out or posedge clr or negedge en)
-    if (clr || !en) osc_q1 <= 1'b0;
-    else if (gate)  osc_q1 <= ~osc_q1;
+  always @(negedge clk_out or posedge clr or negedge enable)
+    if (clr || !enable) osc_q1 <= 1'b0;
+    else if (gate)      osc_q1 <= ~osc_q1;
 
-  always @(negedge osc_q1 or posedge clr or negedge en)
-    if (clr || !en) osc_q2 <= 1'b0;
-    else            osc_q2 <= ~osc_q2;
+  always @(negedge osc_q1 or posedge clr or negedge enable)
+    if (clr || !enable) osc_q2 <= 1'b0;
+    else                osc_q2 <= ~osc_q2;
 
   // ----------------------------------------------------------------------
   // Calibration logic
@@ -402,6 +408,7 @@ module saulock_model (
   saulock_sar sar (
     .clk      (clk),
     .en       (en),
+    .por_n    (por_n),
     .q1       (osc_q1),
     .q2       (osc_q2),
     .code     (code),

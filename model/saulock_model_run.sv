@@ -15,6 +15,7 @@ module saulock_model_run;
   localparam real GapNs  = 200.0;
 
   logic       en;
+  logic       por_n;
   wire        clk_out, cal_done, inj_en, rf_en, win, clr, clk;
   wire  [4:0] code;
 
@@ -87,10 +88,13 @@ module saulock_model_run;
     $display("model run: %s (corner %s), %0d channels from %.6g Hz in steps of %.6g Hz, %g mV",
              params, model.corner, channels, first_hz, step_hz, vin_mv);
 
-    // power-up, then en low resets the logic
-    en = 1'bx;
+    // power-up with the power-on reset low, released with en low
+    en    = 1'bx;
+    por_n = 1'b0;
     #1;
-    en = 1'b0;
+    en    = 1'b0;
+    #10;
+    por_n = 1'b1;
     #(GapNs);
 
     for (channel = 0; channel < channels; channel = channel + 1) begin

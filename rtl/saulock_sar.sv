@@ -7,6 +7,7 @@
 module saulock_sar (
   input  logic       clk,
   input  logic       en,
+  input  logic       por_n,
   input  logic       q1,
   input  logic       q2,
   output logic [4:0] code,
@@ -38,12 +39,18 @@ module saulock_sar (
   // Reset synchroniser
   // ----------------------------------------------------------------------
 
+  // en low and the power-on reset both clear the synchroniser. A glitch
+  // of their AND, with en rising as por_n falls, can only release the
+  // clear for a moment, and the release still needs two clk edges.
   logic [1:0] sync;
+  logic       enable;
   logic       reset_n;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) sync <= 2'b00;
-    else     sync <= {sync[0], 1'b1};
+  assign enable = en & por_n;
+
+  always_ff @(posedge clk or negedge enable)
+    if (!enable) sync <= 2'b00;
+    else         sync <= {sync[0], 1'b1};
 
   assign reset_n = sync[1];
 

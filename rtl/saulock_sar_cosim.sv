@@ -5,23 +5,25 @@
 `timescale 1ns / 1ps
 
 module saulock_sar_cosim (
-  input  logic [3:0] in,
+  input  logic [4:0] in,
   output logic [9:0] out
 );
 
   // d_cosim maps the first node of its list to the top bit
-  wire clk = in[3];
-  wire en  = in[2];
-  wire q1  = in[1];
-  wire q2  = in[0];
+  wire clk   = in[4];
+  wire en    = in[3];
+  wire por_n = in[2];
+  wire q1    = in[1];
+  wire q2    = in[0];
 
   logic [4:0] code;
   logic       inj_en, rf_en, win, clr, cal_done;
 
   // Power-on reset for simulation only. The shim sets every input to 0
-  // before the processes wait, so an en held low from time 0 gives no
-  // edge. en is forced high for 1 ps and then low for 1 ps to reset the
-  // logic whatever the circuit starts with.
+  // before the processes wait, so an en or por_n held low from time 0
+  // gives no edge. Both are forced high for 1 ps, then en is forced low
+  // for 1 ps, so that the clear of the logic sees one falling edge
+  // whatever the circuit starts with.
   logic power_on_high = 1'b1;
   logic power_on_low  = 1'b0;
 
@@ -34,6 +36,7 @@ module saulock_sar_cosim (
   saulock_sar logic_core (
     .clk      (clk),
     .en       (power_on_high | (en & ~power_on_low)),
+    .por_n    (power_on_high | por_n),
     .q1       (q1),
     .q2       (q2),
     .code     (code),

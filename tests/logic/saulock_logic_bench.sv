@@ -29,6 +29,7 @@ module saulock_logic_bench;
   // ----------------------------------------------------------------------
 
   logic       en;
+  logic       por_n;
   wire        clk_out, cal_done, inj_en, rf_en, win, clr, clk;
   wire  [4:0] code;
 
@@ -84,9 +85,9 @@ module saulock_logic_bench;
     end
   endtask
 
-  always @(posedge clk_out or negedge en)
-    if (!en) bench_gate = 1'b0;
-    else     bench_gate = win;
+  always @(posedge clk_out or negedge model.enable)
+    if (!model.enable) bench_gate = 1'b0;
+    else               bench_gate = win;
 
   always @(negedge clk_out or posedge clr)
     if (clr) begin
@@ -105,7 +106,7 @@ module saulock_logic_bench;
   end
 
   always @(negedge win)
-    if (en === 1'b1) begin
+    if (model.enable === 1'b1) begin
       win_fell = 1'b1;
       win_fall = $realtime;
       if (last_q2 && last_edge_window == windows) note_edge(0, 1e3 * ($realtime - last_edge), edges);
@@ -168,7 +169,7 @@ module saulock_logic_bench;
   logic checking = 1'b0;
 
   // Icarus gives $isunknown of a concatenation as 1, so a reduction is used.
-  always @(posedge clk or negedge en)
+  always @(posedge clk or negedge en or negedge por_n)
     if (checking && (^{code, inj_en, rf_en, win, clr, cal_done}) === 1'bx)
       unknowns = unknowns + 1;
 
@@ -214,17 +215,28 @@ module saulock_logic_bench;
   // negative). When drop is positive, en falls drop ns after it rises,
   // for gap ns, and the wake-up is timed from the second edge. The run
   // ends at cal_done, or limit ns after the last en edge, and done_ns is
-  // negative when cal_done never rose.
-  task automatic wake(input real arrive, input real leave, input real drop, input real gap, input real limit);
+  // negative when cal_done never rose. With pin set to Power, por_n takes
+  // en's place: en rises while por_n is low, and por_n rises 200 ns later
+  // and makes the drop.
+  typedef enum {Enable, Power} pin_t;
+
+  task automatic wake(input real arrive, input real leave, input real drop, input real gap, input real limit,
+                      input pin_t pin = Enable);
     realtime start;
 
-    en = 1'b0;
+    en    = 1'b0;
+    por_n = (pin == Power) ? 1'b0 : 1'b1;
     model.switch_carrier(1'b0);
     errors_before = count_errors;
     #200;
+    if (pin == Power) begin
+      en = 1'b1;
+      #200;
+    end
     model.set_origin($realtime);
     if (arrive == 0.0) model.switch_carrier(1'b1);
-    en = 1'b1;
+    if (pin == Power) por_n = 1'b1;
+    else              en    = 1'b1;
     start = $realtime;
 
     fork
@@ -242,9 +254,11 @@ module saulock_logic_bench;
 
     if (drop > 0.0) begin
       #(drop);
-      en = 1'b0;
+      if (pin == Power) por_n = 1'b0;
+      else              en    = 1'b0;
       #(gap);
-      en = 1'b1;
+      if (pin == Power) por_n = 1'b1;
+      else              en    = 1'b1;
       start = $realtime;
     end
 
@@ -346,10 +360,10 @@ module saulock_logic_bench;
                     reference_code, cases - sweep_failed, cases, latest, misses));
   endtask
 
-  // en falls for 50 ns at every 50 ns of the search and just after it,
-  // and the wake-up from the second edge must end as one from a single
-  // edge.
-  task automatic enable_sweep(input real carrier);
+  // en, or por_n with en high, falls for 50 ns at every 50 ns of the
+  // search and just after it, and the wake-up from the second edge must
+  // end as one from a single en edge.
+  task automatic enable_sweep(input real carrier, input pin_t pin = Enable);
     integer reference_code, cases;
     real    drop;
     string  misses;
@@ -362,16 +376,30 @@ module saulock_logic_bench;
     cases  = 0;
     misses = "";
     for (drop = 50.0; drop <= 1100.0; drop = drop + 50.0) begin
-      wake(0.0, -1.0, drop, 50.0, 4000.0);
+      wake(0.0, -1.0, drop, 50.0, 4000.0, pin);
       cases = cases + 1;
       if (!calibrated(reference_code)) begin
         sweep_failed = sweep_failed + 1;
         misses = {misses, $sformatf(" %0.0f ns: %s;", drop, outputs())};
       end
     end
-    check($sformatf("re-enable during the search, %0.0f MHz", carrier / 1e6), sweep_failed == 0,
-          $sformatf("expected code %0d+-1 (as from one edge), cal_done 1, inj_en 1; %0d of %0d%s",
+    check($sformatf("%s during the search, %0.0f MHz", (pin == Power) ? "por_n pulse" : "re-enable", carrier / 1e6),
+          sweep_failed == 0,
+          $sformatf("expected code %0d+-1 (as from one en edge), cal_done 1, inj_en 1; %0d of %0d%s",
                     reference_code, cases - sweep_failed, cases, misses));
+  endtask
+
+  // en high before por_n rises, against the same carrier from an en edge
+  task automatic power_release(input real carrier);
+    integer reference_code;
+
+    scene(tt_table, carrier, 150.0);
+    wake(0.0, -1.0, 0.0, 0.0, 4000.0);
+    reference_code = code;
+    wake(0.0, -1.0, 0.0, 0.0, 4000.0, Power);
+    check($sformatf("por_n released with en high, %0.0f MHz", carrier / 1e6), calibrated(reference_code),
+          $sformatf("expected code %0d+-1 (as from en), cal_done 1, inj_en 1; %s, done at %0.0f ns",
+                    reference_code, outputs(), done_ns));
   endtask
 
   // A window that closes within 100 ps of a counted tank edge that toggles
@@ -442,13 +470,16 @@ module saulock_logic_bench;
     model.load_params(tt_table);
     $display("parameter files: %s, %s, %s", tt_table, ss_table, ff_table);
 
-    // power-up with every register unknown, then en low resets the logic
-    en = 1'bx;
+    // Power-up with every register unknown and en already high. por_n
+    // low resets the logic and holds the analog blocks off.
+    en    = 1'bx;
+    por_n = 1'bx;
     #1;
-    en = 1'b0;
+    en    = 1'b1;
+    por_n = 1'b0;
     #1;
     checking = 1'b1;
-    check("reset values",
+    check("reset values, por_n low with en high",
           code === 5'd0 && inj_en === 1'b0 && rf_en === 1'b1 && win === 1'b0 && clr === 1'b1
           && cal_done === 1'b0,
           $sformatf("expected code 0, cal_done 0, inj_en 0, rf_en 1, win 0, clr 1; %s, win %b, clr %b",
@@ -458,6 +489,8 @@ module saulock_logic_bench;
     // the tt table alone, dumps the logic from en's rise to cal_done for
     // the flow's power report, and ends there.
     if ($value$plusargs("activity=%s", activity)) begin
+      en    = 1'b0;
+      por_n = 1'b1;
       scene(tt_table, 915e6, 150.0);
       fork
         begin
@@ -475,6 +508,30 @@ module saulock_logic_bench;
       join_none
       from_start("915 MHz, tt table, activity");
       $fatal(1, "cal_done never rose in the activity run");
+    end
+
+    // The power-up above released by por_n with the carrier on, as a
+    // supply that comes up with en tied high.
+    begin
+      integer wanted;
+      realtime released;
+      scene(tt_table, 915e6, 150.0);
+      wanted = target_code();
+      errors_before = count_errors;
+      #200;
+      model.set_origin($realtime);
+      model.switch_carrier(1'b1);
+      por_n = 1'b1;
+      released = $realtime;
+      fork
+        wait (cal_done === 1'b1);
+        #(4000.0);
+      join_any
+      disable fork;
+      done_ns = (cal_done === 1'b1) ? $realtime - released : -1.0;
+      #100;
+      check("power-up with en high, por_n released, 915 MHz", calibrated(wanted),
+            $sformatf("expected code %0d+-1, cal_done 1, inj_en 1; %s, done at %0.0f ns", wanted, outputs(), done_ns));
     end
 
     // carrier from en, band edges and centre at each corner's tank
@@ -548,6 +605,34 @@ module saulock_logic_bench;
     // re-enable at any moment of the search
     enable_sweep(902e6);
     enable_sweep(928e6);
+
+    // en high before por_n rises, por_n pulsed in the search, and por_n
+    // held low with en high and the carrier on
+    power_release(902e6);
+    power_release(915e6);
+    power_release(928e6);
+    enable_sweep(902e6, Power);
+    enable_sweep(928e6, Power);
+
+    scene(tt_table, 915e6, 150.0);
+    begin
+      integer windows_before;
+      windows_before = windows;
+      en    = 1'b0;
+      por_n = 1'b0;
+      errors_before = count_errors;
+      #200;
+      model.set_origin($realtime);
+      model.switch_carrier(1'b1);
+      en = 1'b1;
+      #6000;
+      check("por_n low throughout with en high", searching() && code === 5'd0 && windows == windows_before
+            && win === 1'b0 && clr === 1'b1,
+            $sformatf("expected code 0, cal_done 0, inj_en 0, rf_en 1, no window; %s, %0d windows in 6 us",
+                      outputs(), windows - windows_before));
+      en    = 1'b0;
+      por_n = 1'b1;
+    end
 
     check("no unknown output", unknowns == 0, $sformatf("expected none; %0d unknown samples", unknowns));
 `ifndef GATE_LEVEL

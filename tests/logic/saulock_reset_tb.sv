@@ -5,17 +5,22 @@
 `timescale 1ns / 1fs
 
 // The calibration logic inside the real-number model, from power-up with
-// every register unknown. en is first low, which resets the logic, then
-// high through wake-ups with a carrier and without one, and it falls
-// and rises again at several moments: before the tank starts, in the
-// start delay, mid-window, on a clock edge, on clr's rise, for 2 ns
-// only, and after cal_done. From the first en-low on, every output of
+// every register unknown. The logic is first reset in one of three ways,
+// chosen by +power_up=MODE:
+//   por_en_high  por_n low with en high, released after 300 ns (default)
+//   por_en_low   por_n low with en low, released with en still low
+//   en_low       por_n high from time 0 and en low, as before por_n
+// en is then high through wake-ups with a carrier and without one, and
+// it falls and rises again at several moments: before the tank starts,
+// in the start delay, mid-window, on a clock edge, on clr's rise, for
+// 2 ns only, and after cal_done. por_n is pulsed low mid-window with en
+// high and while en is low. From the first reset on, every output of
 // saulock_sar (code, inj_en, rf_en, win, clr, cal_done) is sampled on
-// every edge of the logic's clock and of en, at the edge and 0.5 ns
-// after it, and each sample with an X or a Z counts. The last line is
-// "unknown_outputs = N". A wait that times out is a broken run and is
-// fatal. Compiled with EXIT_ON_FAILURE defined, N > 0 ends the run with
-// a non-zero exit status.
+// every edge of the logic's clock, en and por_n, at the edge and 0.5 ns
+// after it, and every 10 ns, and each sample with an X or a Z counts.
+// The last line is "unknown_outputs = N". A wait that times out is a
+// broken run and is fatal. Compiled with EXIT_ON_FAILURE defined, N > 0
+// ends the run with a non-zero exit status.
 //
 // The parameter file is +params=FILE, else PARAMS_DIR/saulock_tt.txt
 // (PARAMS_DIR is model/params from the project's root unless defined).
@@ -29,6 +34,7 @@
 module saulock_reset_tb;
 
   logic       en;
+  logic       por_n;
   wire        clk_out, cal_done, inj_en, rf_en, win, clr, clk;
   wire  [4:0] code;
 
@@ -55,7 +61,7 @@ module saulock_reset_tb;
     end
   endtask
 
-  always @(posedge clk or negedge clk or posedge en or negedge en)
+  always @(posedge clk or negedge clk or posedge en or negedge en or posedge por_n or negedge por_n)
     if (checking) begin
       sample("at an edge");
       fork
@@ -65,6 +71,13 @@ module saulock_reset_tb;
         end
       join_none
     end
+
+  // The clock stops while por_n or en is low, so the outputs are also
+  // sampled on a fixed tick.
+  initial forever begin
+    #10;
+    if (checking) sample("on the 10 ns tick");
+  end
 
   // ----------------------------------------------------------------------
   // Steps
@@ -101,33 +114,65 @@ module saulock_reset_tb;
     en = 1'b1;
   endtask
 
+  // por_n falls now for gap ns, with en as it is
+  task automatic pulse(input string name, input real gap);
+    moment = name;
+    por_n = 1'b0;
+    #(gap);
+    model.set_origin($realtime);
+    por_n = 1'b1;
+  endtask
+
   integer clocks;
 
   initial begin
     string params;
+    string power_up;
 
     if (!$value$plusargs("params=%s", params)) params = {`PARAMS_DIR, "/saulock_tt.txt"};
+    if (!$value$plusargs("power_up=%s", power_up)) power_up = "por_en_high";
+    if (power_up != "por_en_high" && power_up != "por_en_low" && power_up != "en_low")
+      $fatal(1, "saulock_reset_tb: +power_up=%s is not por_en_high, por_en_low or en_low", power_up);
     model.load_params(params);
     model.set_carrier(915e6, 150.0);
     model.switch_carrier(1'b1);
-    $display("parameter file: %s", params);
+    $display("parameter file: %s, power-up %s", params, power_up);
 
-    // power-up: en and every register of the logic unknown
-    en = 1'bx;
+    // power-up: en, por_n and every register of the logic unknown
+    en    = 1'bx;
+    por_n = 1'bx;
     #1;
     $display("power-up: code %b, inj_en %b, rf_en %b, win %b, clr %b, cal_done %b",
              code, inj_en, rf_en, win, clr, cal_done);
 
-    // the first en low resets the logic; from here on every sample counts
-    moment = "first en low";
-    en = 1'b0;
-    #1;
+    // the first reset; from here on every sample counts
+    moment = {"first reset, ", power_up};
+    if (power_up == "por_en_high") begin
+      en    = 1'b1;
+      por_n = 1'b0;
+    end else if (power_up == "por_en_low") begin
+      en    = 1'b0;
+      por_n = 1'b0;
+    end else begin
+      en    = 1'b0;
+      por_n = 1'b1;
+    end
+    #0.5;
     checking = 1'b1;
-    sample("1 ns after the first en low");
-    #100;
+    sample("0.5 ns after the first reset");
+    #300;
 
-    // a whole wake-up with a carrier
-    drop("first wake-up", 0.0);
+    // a whole wake-up with a carrier, from por_n's rise or en's
+    if (power_up == "por_en_high") begin
+      pulse("first wake-up, por_n rises with en high", 0.0);
+    end else begin
+      if (power_up == "por_en_low") begin
+        moment = "por_n rises with en low";
+        por_n = 1'b1;
+        #100;
+      end
+      drop("first wake-up", 0.0);
+    end
     await(CalDone, 1'b1, 4000.0);
     #200;
 
@@ -178,6 +223,43 @@ module saulock_reset_tb;
     await(CalDone, 1'b1, 4000.0);
     #100;
 
+    // por_n pulses with en high, mid check window and mid search window
+    pulse("por_n pulse with en high after cal_done", 30.0);
+    await(Win, 1'b1, 2000.0);
+    #10;
+    pulse("por_n pulse with en high mid check window", 30.0);
+    for (clocks = 0; clocks < 3; clocks = clocks + 1) begin
+      await(Win, 1'b1, 2000.0);
+      await(Win, 1'b0, 2000.0);
+    end
+    await(Win, 1'b1, 2000.0);
+    #60;
+    pulse("por_n pulse with en high mid search window", 30.0);
+    await(CalDone, 1'b1, 4000.0);
+    #100;
+
+    // por_n pulse while en is low, then en low across por_n's rise
+    moment = "en falls before a por_n pulse";
+    en = 1'b0;
+    #50;
+    pulse("por_n pulse while en is low", 30.0);
+    #50;
+    drop("en rises after a por_n pulse", 0.0);
+    await(CalDone, 1'b1, 4000.0);
+    #100;
+
+    // por_n falls with en, and en rises while por_n is still low
+    moment = "por_n and en fall together";
+    en    = 1'b0;
+    por_n = 1'b0;
+    #50;
+    moment = "en rises while por_n is low";
+    en = 1'b1;
+    #200;
+    pulse("por_n rises last", 0.0);
+    await(CalDone, 1'b1, 4000.0);
+    #100;
+
     // Without a carrier the logic runs on the leak when it is above the
     // slicer's threshold, else not at all; en falls mid-search.
     model.switch_carrier(1'b0);
@@ -196,7 +278,7 @@ module saulock_reset_tb;
     #10;
 
     if (samples < 1000) $fatal(1, "saulock_reset_tb: only %0d samples, the logic's clock did not run", samples);
-    $display("%0d samples of the outputs after the first en low", samples);
+    $display("%0d samples of the outputs after the first reset", samples);
     $display("unknown_outputs = %0d", unknowns);
 `ifdef EXIT_ON_FAILURE
     if (unknowns != 0) $fatal(1, "%0d unknown samples", unknowns);
