@@ -42,10 +42,13 @@ XM7 pgate en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 XM8 ngate sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries no current
 
 * start-up
-* The kick node is charged while asleep and pulls pgate down from the en
-* edge until ngate rises, so it draws nothing once the core runs. The core
-* therefore starts from an en edge only, not from a supply ramp with en high.
+* The kick node is charged while asleep, and also whenever ngate is low,
+* and pulls pgate down while en is high until ngate rises. The core thus
+* starts from an en edge and from any later zero-current state, such as
+* a supply ramp with en already high. XM13 stays on while the core runs
+* and is overpowered by XM10, which costs a small current only awake.
 XM9  kick      en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges a few fF
+XM13 kick      ngate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak against XM10 once ngate rises
 XM10 kick      ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ends the kick as ngate starts to rise
 XM11 pgate     en    kick_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cuts the kick while asleep
 XM12 kick_tail kick  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a weak kick that overshoots the final current about twice, not four times
