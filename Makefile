@@ -8,7 +8,7 @@ RTL     := rtl/saulock_sar.sv
 BUILD   := build
 
 .PHONY: all logic gates layout extracted layout-plot results test crossings wakeup latecarrier \
-        model-params modelfault model-amplitudes weakest \
+        model-params modelfault model-amplitudes weakest powerup \
         datasheet-plots noise flow signoff clean
 
 all: logic gates layout extracted
@@ -150,6 +150,19 @@ latecarrier: logic extracted
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt --at fin=928e6 --at vin=0.15 --at carrier_start=400e-9 \
 	    --out $(BUILD)/latecarrier -j 1
 
+# The whole circuit with en tied high through a 10 ns supply ramp at tt
+# and ff, beside the sign-off rows at ss. The corners run side by side.
+# Not part of CI; the results go to doc/power_up.rst.
+powerup: logic extracted
+	mkdir -p $(BUILD)/powerup
+	for corner in tt ff; do \
+	    ( $(SIGNOFF) sim $(CONFIG) powerup --corner $$corner --at fin=915e6 --out $(BUILD)/powerup/$$corner -j 1 \
+	          > $(BUILD)/powerup/$$corner.log 2>&1; echo $$? > $(BUILD)/powerup/$$corner.status ) & \
+	done; wait
+	grep -h "^row\|^powerup" $(BUILD)/powerup/tt.log $(BUILD)/powerup/ff.log
+	grep -h "wakeup_ns\|cal_done_ns\|final_code\|supply_ready_ns" $(BUILD)/powerup/*/spec/powerup/*/command.log
+	test "$$(cat $(BUILD)/powerup/tt.status $(BUILD)/powerup/ff.status | tr -d '\n')" = 00
+
 # The weakest carrier that calibrates and locks at 915 MHz, at each
 # corner: the wake-up testbench at falling carrier peaks until the first
 # that fails (lock error above 0.1%, a slip, or no lock at all). The
@@ -231,8 +244,8 @@ model-amplitudes: logic extracted
 # AMPLITUDE_DIR. RUN and AMP_RUN name the two runs in every data file
 # and on every curve, for example make datasheet-plots
 # RUN="clean-clone CI run of commit abc1234"
-# AMP_RUN="make model-amplitudes at commit abc1234". A missing file or
-# an unread line stops the target.
+# AMP_RUN="make model-amplitudes at commit abc1234". A missing file, an
+# unread line or a run named by no commit stops the target.
 AMPLITUDE_DIR ?= $(BUILD)/amplitudes
 AMP_RUN ?= the last make model-amplitudes in build/
 

@@ -9,14 +9,16 @@ set tolerance 1e-4
 
 # The carrier steps outward from 3% in steps of 0.75%, and the figure is
 # the last step held before the first one lost. Only when 3% is lost does
-# a second run step up from 0.75%. At the code for 915 MHz the edge of
-# the holding range itself is found too, by a finer ladder from 4.5%.
+# a second run step up from 0.75%. At the code for 915 MHz the same run
+# steps on by 0.25% to find the edge of the holding range itself.
 set steps {3.0 3.75 4.5 5.25}
 set below {0.75 1.5 2.25}
 
-proc held {code centre sign offsets} {
+proc held {code centre sign offsets {locked {}}} {
     global vin tolerance
-    set locked [corerun::holding $code $centre $sign $offsets $vin $tolerance]
+    if {[llength $locked] == 0} {
+        set locked [corerun::holding $code $centre $sign $offsets $vin $tolerance]
+    }
     set inside {}
     set lost ""
     foreach offset $offsets flag $locked {
@@ -34,7 +36,11 @@ foreach {target code} [corerun::codes {902e6 915e6 928e6} $vin] {
     puts [format "centre_%d_mhz = %.6g" [expr {round($target / 1e6)}] [expr {$centre / 1e6}]]
 
     foreach {side sign} {low -1 high 1} {
-        lassign [held $code $centre $sign $steps] inside lost
+        set flags {}
+        if {$target == 915e6} {
+            lassign [corerun::ladder $code $centre $sign $steps $vin $tolerance] flags edge($side) slipped($side) size($side)
+        }
+        lassign [held $code $centre $sign $steps $flags] inside lost
         if {[llength $inside] == 0} {
             set first $lost
             lassign [held $code $centre $sign $below] inside lost
@@ -57,17 +63,17 @@ foreach {target code} [corerun::codes {902e6 915e6 928e6} $vin] {
     if {$target != 915e6} {
         continue
     }
-    foreach {side sign} {low -1 high 1} {
-        lassign [corerun::edge $code $centre $sign $vin] edge size
-        set words "lock edge code $code, $side side, carrier stepped outward by 0.25% from 4.5%:"
-        if {$edge >= 15.0} {
+    set from [lindex $steps end]
+    foreach side {low high} {
+        set words "lock edge code $code, $side side, carrier stepped outward by 0.25% from $from%:"
+        if {$edge($side) >= 15.0} {
             append words " held every step to 15%"
-        } elseif {$edge == 0.0} {
-            append words " held no step up to 4.5%"
+        } elseif {$edge($side) == 0.0} {
+            append words " held no step"
         } else {
-            append words " held at [format %.4g $edge]%, slipped at [format %.4g [expr {$edge + 0.25}]]%"
+            append words " held at [format %.4g $edge($side)]%, slipped at [format %.4g $slipped($side)]%"
         }
-        puts "$words, least |I| + |Q| while locked [format %.3g $size]"
-        puts [format "lock_edge_%s_pct = %.4g" $side $edge]
+        puts "$words, least |I| + |Q| while locked [format %.3g $size($side)]"
+        puts [format "lock_edge_%s_pct = %.4g" $side $edge($side)]
     }
 }

@@ -237,12 +237,13 @@ if {$rebuild eq "lock"} {
 # phase where Adler's equation loses it, so w_lock is fitted to the
 # measured holding range: the last step held above the centre at the
 # code for 915 MHz, the smaller side at every corner in the lockrange
-# runs. A core that loses 4.5% is stepped again from 0.25%.
+# runs. The search starts at 5%, and a core that loses 5% is stepped
+# again from 0.25%.
 set code [modelfit::nearest $table 915e6]
 set centre [lindex $table $code]
-lassign [corerun::edge $code $centre 1 $vin] edge size
+lassign [corerun::edge $code $centre 1 $vin 5.0] edge size
 if {$edge == 0.0} {
-    lassign [corerun::edge $code $centre 1 $vin 0.25 0.25 4.25] edge size
+    lassign [corerun::edge $code $centre 1 $vin 0.25 0.25 4.75] edge size
 }
 puts [format "lock edge at code %d, %.6g MHz: held at %.4g%% above the centre, least |I| + |Q| %.3g" $code \
     [expr {$centre / 1e6}] $edge $size]

@@ -2,7 +2,10 @@
 * saulock_testbench.spice  supply, carrier, inductor and clock load
 * ----------------------------------------------------------------------
 
-vdd vdd 0 {vdd}
+* The supply is steady unless a testbench ramps it from supply_start
+* times its value.
+.param supply_start=1 supply_ramp=10n
+vdd vdd 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
 xen en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 .param carrier_start=0
 vsrc carrier 0 sin(0 {vin} {fin} {carrier_start})

@@ -61,6 +61,59 @@ saulock_bias_core with its mirror gates on a port, and saulock_bias closes
 the loop, so the testbench opens the very block that is simulated
 everywhere else.
 
+1.6 No start from a supply ramp with en high
+--------------------------------------------
+
+The kick node was charged only while en was low, so the loop started
+from an en edge and never from a supply that came up with en already
+high. In one-off runs of the reference alone (schematic, startup
+testbench's diode loads, en from the kit buffer fed by the supply) with
+ramps of 10 ns, 100 ns, 1 us and 10 us, the output ended at 24 to
+125 pA at tt and ss, and at its full 26.5 uA at ff, where leakage
+started it. A whole-circuit run at tt with en tied to the supply
+(powerup testbench, commit 3d04cea's circuit) never raised cal_done in
+1.8 us. A long pfet (XM13, 0.42/4 um) now recharges the kick node from
+vdd whenever ngate is low, so the loop starts from any zero-current
+state while en is high. Once the loop runs, XM10 holds the kick node at
+3 mV (tt) to 8.5 mV (ff) against it, which costs 0.23 uA awake at tt
+and 0.91 uA at ff, and nothing asleep, where XM9 already holds the node
+at vdd. The same one-off runs then ended at 20.19, 16.25 and 26.49 uA
+at tt, ss and ff for every ramp. ref_startup moved from 48.8, 65.3 and
+36.8 ns to 52.3, 70.9 and 39.0 ns (tt, ss, ff), and ref_loop_gain stayed
+at -8.04, -8.04 and -7.99 dB (startup and stability testbenches).
+
+1.7 Power-on reset
+------------------
+
+The logic had no reset but en low, so the reference's fix alone left it
+waking at random with en high. saulock_por holds por_n low until the
+supply passes one pfet and one nfet gate drop at the trip current (a
+diode stack sensed by a mirror), and then for the time that a long pfet
+takes to charge 85 fF, so that a fast ramp also gets a reset of some
+tens of ns. Once released, a latch pulls the stack's top to vdd and
+opens its foot, so only leakage flows. por_n clears the logic with en,
+and en_on = en AND por_n (a kit and2 cell) enables every analog block,
+so the reference and the rest see an en edge when the reset ends
+whatever the order of supply and en.
+
+In the supply testbench (10 us ramp) the reset ends at 1.29, 1.38 and
+1.17 V at tt, ss and ff. After a 10 ns ramp it ends 46.7, 117.7 and
+27.5 ns after the supply reaches 1.60 V, and the reference is within 5%
+99.3, 188.9 and 66.5 ns after that moment. The timer's pfet current
+spreads about four times over the corners, which sets the ss figure.
+The reset and its gate leak 31 to 69 pA at 70 C, and the sleep testbench
+moved by +0.00097, -0.00008 and +0.00003 uA at tt, ss and ff against the
+circuit without them (0.01867, 0.01635 and 0.04764 uA), inside the
+testbench's own settling. In one-off runs en rising 1 us after a 10 ns
+ramp, and en toggled high, low and high during a 1 us ramp, each left
+the reference at its final value. A dip of the supply to 0.5 V for
+2 us does not assert the reset again, and the reference recovers
+through XM13. A dip to 0 V for 2 us asserts it only partly at ss
+(por_n falls to 0.44 V) and releases it some 11 ns after the supply
+returns, without the full hold time, for a cause not yet traced; the
+reference recovers at every corner. The reset is
+therefore a power-on reset, not a brown-out detector.
+
 2. Slicers and prescalers
 =========================
 

@@ -281,3 +281,79 @@ work still to come then raised the other four.
        wide, still left 1.0% of lock range and every channel locked,
        design notes 5.17). ``make modelfault`` catches it (finding 8 of
        the first review).
+
+4. Fourth review
+================
+
+With every row of the specification met, runs of the landed design
+tried cases that no row names, and a reading of the work beyond the
+specification raised the faults below. Only the first and the last are
+repaired so far. The others stand open until the work that they name is
+built, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 1
+     - The reference started only from an en edge. With en fed from the
+       supply while it ramps from 0 V in 10 ns to 1 us, it stayed below
+       1 nA at tt and ss, and with a 10 us ramp too. The logic's only
+       reset was en falling, so with en high from power-up its flops woke
+       at random, and a wake with rf_en low never gave the logic a clock.
+       A whole-circuit run at tt with en tied to the supply never raised
+       cal_done in 1.8 us.
+     - serious
+     - The start-up kick is also recharged whenever the loop sits at zero
+       current (design notes 1.6). A power-on reset from a supply
+       detector, saulock_por, holds every analog block asleep through
+       en_on = en AND por_n and clears the logic through its new input
+       por_n (design notes 1.7).
+     - The supply testbench (reference and reset, en tied high, ramps of
+       10 ns and 10 us) with rows at tt, ss and ff; the powerup
+       testbench (whole circuit, en tied high, 10 ns ramp) with rows at
+       ss and make powerup at tt and ff; the reset test and the logic
+       testbench with por_n. The planted fault timer_clear_on_reset is
+       caught by the supply rows. Met; figures in doc/power_up.rst.
+   * - 2
+     - A window counted with injection on cannot tell the tank's own
+       signal from a carrier, so a carrier lost in step 3 still lets
+       cal_done rise.
+     - serious
+     - The leak kept out of the logic's clock in the circuit.
+     - Open. doc/no_carrier.rst states the case as a limitation.
+   * - 3
+     - With the leak kept out, a carrier lost inside a window stops the
+       logic's clock with win high, and at ss a returning 902 MHz carrier
+       would end near code 12 instead of 8.
+     - serious
+     - A window left open by the carrier's loss is counted again.
+     - Open, with the fix of finding 2.
+   * - 4
+     - A warm start's single window at the kept code reads 128 on the
+       tank's own leak, and a code left at random by power-up passes it.
+     - serious
+     - A kept code is valid only after a full calibration since the
+       power-on reset, and the warm path waits for the leak fix.
+     - Open. No warm start is built.
+   * - 5
+     - The energy budget counted one saving twice, and a lower tail
+       would take the swing at ss and code 31 below its row.
+     - serious
+     - Shorter overhead outside the windows and a logic designed for
+       power.
+     - Open. The energy stretch row stays unmet (design notes 5.19).
+   * - 6
+     - The CI ceiling was already spent before the new runs were added,
+       and the lock-range ladder took 29.5 minutes in one run.
+     - serious
+     - Each addition of runs names the cuts that pay for it.
+     - At the code for 915 MHz the ladder and the edge search share one
+       run, and the first step of a ladder is measured from 150 ns
+       (design notes 5.20). Testbench minutes of the clean-clone CI run
+       are in design notes 5.10.

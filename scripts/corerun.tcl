@@ -156,9 +156,9 @@ proc corerun::codes {targets vin} {
 # run, injection on from the start. offsets are in % of centre, signed by
 # sign, and a 1 is returned for each offset where the oscillator's mean
 # frequency is within tolerance of the carrier's. The first step starts
-# from a free-running tank, so it is held as long as a lone lock run.
-# Later steps move the phase of a locked tank only a little, and settle in
-# a few tens of ns.
+# with the tank and is measured from 150 ns, as a free-running run is.
+# Later steps move the phase of a locked tank within a few time constants
+# of Adler's equation, some 4 ns, and are measured from 30 ns.
 proc corerun::holding {code centre sign offsets vin tolerance} {
     variable count
     set steps {}
@@ -169,7 +169,7 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
     set index 0
     foreach offset $offsets {
         if {$index == 0} {
-            lassign {400e-9 250e-9 120} length settle cycles
+            lassign {300e-9 150e-9 120} length settle cycles
         } else {
             lassign {110e-9 30e-9 60} length settle cycles
         }
@@ -201,6 +201,43 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
         incr index
     }
     return $locked
+}
+
+# Phase detector of the edge searches, not part of the design: see
+# corerun::edge. The phase is held at hold and slips count from lock.
+proc corerun::detector {hold lock} {
+    return [list \
+        "* phase detector of the testbench, not part of the design" \
+        "bsign_o sign_o 0 v=tanh(20*(v(osc_clk)-\{vdd/2\})/\{vdd\})" \
+        "bmix_i mix_i 0 v=v(sign_o)*tanh(20*sin(v(phase)))" \
+        "bmix_q mix_q 0 v=v(sign_o)*tanh(20*cos(v(phase)))" \
+        "rlp_i mix_i lp_i 5k" "clp_i lp_i 0 1p" \
+        "rlp_q mix_q lp_q 5k" "clp_q lp_q 0 1p" \
+        "bcycle cycle 0 v=(v(lp_q) >= 0 ? 1 : -1)*(1 - v(lp_i))/4" \
+        "vtrack track 0 pwl(0 1 [format %.6e $hold] 1 [format %.6e [expr {$hold + 1e-10}]] 0)" \
+        "shold cycle held track 0 trackswitch" \
+        ".model trackswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12" \
+        "cheld held 0 1p" \
+        "bslip slip 0 v=(time > [format %.6e $lock] ? min(cos(6.2832*(v(cycle)-v(held))) + 0.951, v(size) - 0.5) : 1)" \
+        "bsize size 0 v=abs(v(lp_i)) + abs(v(lp_q))"]
+}
+
+# Control lines that run until the detector sees a slip and print
+# stop_time and least_size, the smallest |I| + |Q| from lock until 20 ns
+# before the stop (the whole of it where the run stopped sooner).
+proc corerun::detector_stop {lock} {
+    set from [format %.6e $lock]
+    return [list \
+        "stop when v(slip) < 0" \
+        "run" \
+        "let last = length(time) - 1" \
+        "let stop_time = time\[last\]" \
+        "echo stop_time = \$&stop_time" \
+        "let size_end = stop_time - 20e-9" \
+        "if size_end < $from" \
+        "let size_end = stop_time" \
+        "end" \
+        "meas tran least_size min v(size) from=$from to=\$&size_end"]
 }
 
 # Edge of the holding range on one side, in one run. The core locks to a
@@ -249,35 +286,10 @@ proc corerun::edge {code centre sign vin {start 4.5} {step 0.25} {maximum 15.0} 
         set phase [expr {$phase + 2 * $pi * $centre * (1 + $sign * $offset / 100.0) * $piece}]
         lappend points [format %.6e $t] [format %.12g $phase]
     }
-    set carrier [list \
-        "vphase phase 0 pwl($points)" \
-        "bcarrier carrier 0 v=$vin*sin(v(phase))" \
-        "* phase detector of the testbench, not part of the design" \
-        "bsign_o sign_o 0 v=tanh(20*(v(osc_clk)-\{vdd/2\})/\{vdd\})" \
-        "bmix_i mix_i 0 v=v(sign_o)*tanh(20*sin(v(phase)))" \
-        "bmix_q mix_q 0 v=v(sign_o)*tanh(20*cos(v(phase)))" \
-        "rlp_i mix_i lp_i 5k" "clp_i lp_i 0 1p" \
-        "rlp_q mix_q lp_q 5k" "clp_q lp_q 0 1p" \
-        "bcycle cycle 0 v=(v(lp_q) >= 0 ? 1 : -1)*(1 - v(lp_i))/4" \
-        "vtrack track 0 pwl(0 1 [format %.6e $hold] 1 [format %.6e [expr {$hold + 1e-10}]] 0)" \
-        "shold cycle held track 0 trackswitch" \
-        ".model trackswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12" \
-        "cheld held 0 1p" \
-        "bslip slip 0 v=(time > [format %.6e $lock] ? min(cos(6.2832*(v(cycle)-v(held))) + 0.951, v(size) - 0.5) : 1)" \
-        "bsize size 0 v=abs(v(lp_i)) + abs(v(lp_q))"]
+    set carrier [concat [list "vphase phase 0 pwl($points)" "bcarrier carrier 0 v=$vin*sin(v(phase))"] \
+        [detector $hold $lock]]
     set text [deck $code 1 $centre $vin [format %.6e $stop] $carrier]
-    append text \n [join [list \
-        ".control" \
-        "stop when v(slip) < 0" \
-        "run" \
-        "let last = length(time) - 1" \
-        "let stop_time = time\[last\]" \
-        "echo stop_time = \$&stop_time" \
-        "let size_end = stop_time - 20e-9" \
-        "meas tran least_size min v(size) from=[format %.6e $lock] to=\$&size_end" \
-        "quit" \
-        ".endc" \
-        ".end"] \n]
+    append text \n [join [concat [list ".control"] [detector_stop $lock] [list "quit" ".endc" ".end"]] \n]
     set values [simulate run[incr count] $text]
     set where "core run $count (code $code, carrier stepped outward from $centre Hz)"
     set stopped [value $values stop_time $where]
@@ -296,6 +308,92 @@ proc corerun::edge {code centre sign vin {start 4.5} {step 0.25} {maximum 15.0} 
         return [list 0.0 $size]
     }
     return [list [expr {$lost - $step}] $size]
+}
+
+# The lock ladder of corerun::holding and the edge search of
+# corerun::edge in one run, for a code where both are wanted. The
+# carrier takes the offsets of the ladder as holding does, with the
+# phase detector of corerun::edge holding its phase at 290 ns, inside
+# the first step, and then steps on outward by step % every 110 ns up to
+# maximum %. The run stops at the first slip. Returns {flags edge lost
+# size}: a flag for each offset of the ladder, 1 where its mean frequency
+# was within tolerance and its measurement ended before the stop, the
+# last offset held for a whole step (maximum when every step held), the
+# offset of the step that slipped ("" for none), and the smallest
+# |I| + |Q| while locked.
+proc corerun::ladder {code centre sign offsets vin tolerance {step 0.25} {maximum 15.0}} {
+    variable count
+    set half [expr {[setting SIGNOFF_VDD 1.8] / 2.0}]
+    set pi [expr {acos(-1)}]
+    set ladder [llength $offsets]
+    set next [expr {[lindex $offsets end] + $step}]
+    while {$next <= $maximum + 1e-9} {
+        lappend offsets $next
+        set next [expr {$next + $step}]
+    }
+
+    # steps, the phase at each step's end, and the ladder's measures
+    set start 0.0
+    set phase 0.0
+    set points [list 0 0]
+    set measures {}
+    set steps {}
+    set index 0
+    foreach offset $offsets {
+        if {$index == 0} {
+            lassign {300e-9 150e-9 120} length settle cycles
+        } else {
+            lassign {110e-9 30e-9 60} length settle cycles
+        }
+        set fin [expr {$centre * (1 + $sign * $offset / 100.0)}]
+        set end [expr {$start + $length}]
+        set phase [expr {$phase + 2 * $pi * $fin * $length}]
+        lappend points [format %.6e $end] [format %.12g $phase]
+        lappend steps [list $offset $start $end $fin $cycles]
+        if {$index < $ladder} {
+            set from [format %.6e [expr {$start + $settle}]]
+            lappend measures \
+                "if stop_time > [format %.6e $end]" \
+                "meas tran first$index when v(osc_clk)=$half rise=1 td=$from" \
+                "meas tran last$index when v(osc_clk)=$half rise=[expr {$cycles + 1}] td=$from" \
+                "end"
+        }
+        set start $end
+        incr index
+    }
+    set stop [expr {$start + 5e-9}]
+    lappend points [format %.6e $stop] [format %.12g [expr {$phase + 2 * $pi * $fin * 5e-9}]]
+
+    set carrier [concat [list "vphase phase 0 pwl($points)" "bcarrier carrier 0 v=$vin*sin(v(phase))"] \
+        [detector 290e-9 300e-9]]
+    set text [deck $code 1 $centre $vin [format %.6e $stop] $carrier]
+    append text \n [join [concat [list ".control"] [detector_stop 300e-9] $measures [list "quit" ".endc" ".end"]] \n]
+    set values [simulate run[incr count] $text]
+    set where "core run $count (code $code, carrier stepped outward from $centre Hz)"
+    set stopped [value $values stop_time $where]
+    set size [value $values least_size $where]
+
+    set flags {}
+    set edge $maximum
+    set lost ""
+    set index 0
+    foreach item $steps {
+        lassign $item offset begin end fin cycles
+        if {$index < $ladder} {
+            set flag 0
+            if {$end < $stopped && [dict exists $values first$index] && [dict exists $values last$index]} {
+                set span [expr {[dict get $values last$index] - [dict get $values first$index]}]
+                set flag [expr {abs($cycles / $span - $fin) / $fin < $tolerance}]
+            }
+            lappend flags $flag
+        }
+        if {$stopped < $stop - 1e-9 && $stopped >= $begin && $stopped < $end} {
+            set edge [expr {$index == 0 ? 0.0 : [lindex $steps $index-1 0]}]
+            set lost $offset
+        }
+        incr index
+    }
+    return [list $flags $edge $lost $size]
 }
 
 # The co-simulated logic for a deck in folder. ngspice lowers the case

@@ -8,9 +8,13 @@ source [file join [file dirname [info script]] lockmeas.tcl]
 namespace eval wholerun {}
 
 # The whole circuit in the testbench of benches/saulock_testbench.spice,
-# with en rising at 20 ns and the carrier of fin and vin starting at
-# start seconds. The lines of body follow: analysis, saves and control.
-proc wholerun::deck {title fin vin start body} {
+# with en rising at 20 ns, or driven by the lines of enable, and the
+# carrier of fin and vin starting at start seconds. The lines of body
+# follow: analysis, saves and control.
+proc wholerun::deck {title fin vin start body {enable {}}} {
+    if {[llength $enable] == 0} {
+        set enable [list "ven en_drive 0 pwl(0 0 20n 0 20.1n {vdd})"]
+    }
     set root $corerun::root
     set folder [corerun::setting SIGNOFF_DIR .]
     set netlist [corerun::setting SIGNOFF_NETLIST {}]
@@ -30,19 +34,21 @@ proc wholerun::deck {title fin vin start body} {
     # after the testbench, whose defaults they replace
     lappend lines ".param fin=$fin vin=$vin carrier_start=$start" \
         [corerun::cosim_logic $folder] \
-        "ven en_drive 0 pwl(0 0 20n 0 20.1n {vdd})"
+        {*}$enable
     return [join [concat $lines $body] \n]
 }
 
 # One wake-up through the hold window, which starts 1.5 us after en, or
-# as much later as the carrier starts, and lasts 300 ns. Prints the
-# figures of scripts/wakeup_post.tcl, cal_done_ns and the window table,
-# and returns {final code, wakeup_ns}.
-proc wholerun::wakeup {fin vin start} {
+# as much later as the carrier starts or the time from, and lasts 300 ns.
+# enable replaces the testbench's en drive (see deck). Prints the figures
+# of scripts/wakeup_post.tcl, cal_done_ns and the window table, and
+# returns {final code, wakeup_ns}.
+proc wholerun::wakeup {fin vin start {enable {}} {from 0.0}} {
     set root $corerun::root
     set folder [corerun::setting SIGNOFF_DIR .]
     set vdd [corerun::setting SIGNOFF_VDD 1.8]
-    set stop [format %.6e [expr {1.8e-6 + $start}]]
+    set begin [expr {max($start, $from)}]
+    set stop [format %.6e [expr {1.8e-6 + $begin}]]
     set half [expr {$vdd / 2}]
     set nets [window_nets]
     set waves "v(clk_out) v(carrier) v(en) i(vdd) v(ind_p,ind_n) v(xdut.win)"
@@ -54,10 +60,10 @@ proc wholerun::wakeup {fin vin start} {
         "wrdata calibration.txt $nets" \
         "quit" ".endc" ".end"]
     set title "saulock wake-up at $fin Hz, $vin V, carrier from $start s"
-    set values [corerun::simulate whole [deck $title $fin $vin $start $body]]
+    set values [corerun::simulate whole [deck $title $fin $vin $start $body $enable]]
 
     # lock, slips, duty, current and energy
-    set failed [catch {exec tclsh [file join $root scripts wakeup_post.tcl] $start} output]
+    set failed [catch {exec tclsh [file join $root scripts wakeup_post.tcl] $begin} output]
     puts $output
     if {$failed} {
         error "wakeup_post.tcl failed"
