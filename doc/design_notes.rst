@@ -941,6 +941,40 @@ and all of them would need to be run again. The row stays unmet, with
 2.60 nJ as its best figure on the circuit as built, and the logic's own
 switching adds 0.82 to 1.21 nJ to it (section 3.9).
 
+5.20 Lock-range testbench in fewer runs
+---------------------------------------
+
+The lockrange testbench took 29.5 minutes at its longest corner in the
+clean-clone CI run of commit aba2cc4, and the power-on rows had to be
+paid for. At each corner it ran five free-running runs for the codes
+and centres, a ladder of 3, 3.75, 4.5 and 5.25% from a starting tank on
+each side of three codes (730 ns each), and at the code for 915 MHz an
+edge search on each side that locked at the centre for 300 ns, ramped
+to 4.5% and stepped by 0.25%. Two cuts were tried at tt, ss and ff
+(signoff sim of the lockrange testbench, copies of the working tree).
+
+The first ladder of 3% and 5.25% alone lost the 5.25% step on the high
+side of the codes for 915 MHz at tt and ss and for 902 and 915 MHz at
+ff, three of which the four-step ladder holds, because a jump of 2.25%
+near the edge of the holding range does not settle within the step. It
+was dropped.
+
+The ladder now keeps its four steps, and its first step is measured
+from 150 ns instead of 250 ns, as a free-running run is. At the code for
+915 MHz the ladder and the edge search are one run on each side: the
+detector holds the phase at 290 ns, inside the first step, and after
+the ladder's last step the carrier steps on by 0.25% every 110 ns until
+the core slips. Every ladder step at 902, 915 and 928 MHz held as in the
+CI run of aba2cc4, but for the high side at ff, where 5.25% was not held
+at the codes for 915 and 928 MHz (it had been missed at one code
+before), so the row still reads 4.5% there. The edges read 7.00 / 6.25%
+at tt, 7.25 / 6.50% at ss and 6.75 / 5.50% at ff against 7.00 / 6.25,
+7.25 / 6.25 and 6.75 / 5.50% before, the ss step above the centre
+moving one step up with the run that starts at 3%. The testbench took
+21.7, 20.9 and 20.0 CPU minutes at tt, ss and ff in these runs, beside
+seven other simulations. The model testbench's own edge search, for its
+lock term, starts at 5% instead of 4.5% and held 6.5% at tt, as before.
+
 6. Layout
 =========
 
