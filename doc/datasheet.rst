@@ -18,16 +18,23 @@ calibration of a 5-bit MIM capacitor bank. The logic counts oscillator
 cycles in windows of 128 carrier cycles with injection off, keeps or
 drops one bank bit per window, then turns injection on and the carrier
 slicer off. The clock is locked about 1 us after en at every corner, and
-the circuit draws 2 mA while locked and 0.05 uA or less asleep.
+the circuit draws 2 mA while locked and 0.05 uA or less asleep. A
+power-on reset enables the analog blocks and releases the logic only
+once the supply is up, so the circuit starts the same way when the
+supply comes up with en already high.
 
 The block diagram below shows the signal path. The tank inductor (20 nH,
 Q of 10, centre tap at vdd) is off the die.
 
 ::
 
-               +-----------+   iref_osc, iref_inj
-     en ------>| bias      |---------------------------+
-               +-----------+                           v
+               +-----+  en_on  +-----------+   iref_osc, iref_inj
+     en ------>| AND |-------->| bias      |---------------------+
+         +---->|     |         +-----------+                     v
+         |     +-----+   (en_on also enables the core, slicers and prescalers)
+     +---+---+
+     | por   |--- por_n to saulock_sar
+     +-------+
                                         +-----------------------------+
      rf_in --+------------------------->| osc: cross pair, tail,      |<== ind_p/ind_n
      (300 R) |                          |      injection pair         |
@@ -50,8 +57,8 @@ Every figure below is tagged with its source and names its run. The
 sources are:
 
 - extracted: the whole circuit with the oscillator core as drawn and
-  extracted (capacitance only), the reference, slicers and prescalers as
-  schematics, and the logic as RTL under ngspice's d_cosim;
+  extracted (capacitance only), the reference, power-on reset, slicers
+  and prescalers as schematics, and the logic as RTL under ngspice's d_cosim;
 - schematic: the blocks as hand-written subcircuits, no layout;
 - model: the real-number SystemVerilog model of the analog blocks around
   the logic (its equations and parameters are in the model document);
@@ -76,7 +83,8 @@ pins below.
    * - en
      - input
      - Enable, active high. Low is sleep, and every rising edge starts a
-       new calibration.
+       new calibration. With en already high, the end of the power-on
+       reset starts one.
    * - rf_in
      - input
      - Received carrier, AC-coupled, 150 mV peak behind 300 ohm nominal

@@ -152,20 +152,18 @@ proc corerun::codes {targets vin} {
     return $codes
 }
 
-# Lock at each offset of a carrier stepped outward from the centre in one
-# run, injection on from the start. offsets are in % of centre, signed by
-# sign, and a 1 is returned for each offset where the oscillator's mean
-# frequency is within tolerance of the carrier's. The first step starts
-# with the tank and is measured from 150 ns, as a free-running run is.
-# Later steps move the phase of a locked tank within a few time constants
-# of Adler's equation, some 4 ns, and are measured from 30 ns.
-proc corerun::holding {code centre sign offsets vin tolerance} {
-    variable count
-    set steps {}
+# The steps of a carrier that takes each offset (in % of centre, signed
+# by sign) in turn: the first for 300 ns, measured over 120 cycles from
+# 150 ns, and the others for 110 ns, measured over 60 cycles from 30 ns
+# into the step. Returns {steps points stop}, where each step is {offset
+# start end fin cycles from}, points is the PWL of the carrier's phase
+# (exact within each step, printed with format) and stop is 5 ns past
+# the last step.
+proc corerun::schedule {centre sign offsets format} {
     set start 0.0
     set phase 0.0
     set points [list 0 0]
-    set measures {}
+    set steps {}
     set index 0
     foreach offset $offsets {
         if {$index == 0} {
@@ -176,17 +174,35 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
         set fin [expr {$centre * (1 + $sign * $offset / 100.0)}]
         set end [expr {$start + $length}]
         set phase [expr {$phase + 2 * acos(-1) * $fin * $length}]
-        lappend points [format %.6e $end] [format %.9g $phase]
-        set from [format %.6e [expr {$start + $settle}]]
-        lappend measures \
-            ".meas tran first$index when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
-            ".meas tran last$index when v(osc_clk)=\{vdd/2\} rise=[expr {$cycles + 1}] td=$from"
-        lappend steps [list $fin $cycles]
+        lappend points [format %.6e $end] [format $format $phase]
+        lappend steps [list $offset $start $end $fin $cycles [format %.6e [expr {$start + $settle}]]]
         set start $end
         incr index
     }
     set stop [expr {$start + 5e-9}]
-    lappend points [format %.6e $stop] [format %.9g [expr {$phase + 2 * acos(-1) * $fin * 5e-9}]]
+    lappend points [format %.6e $stop] [format $format [expr {$phase + 2 * acos(-1) * $fin * 5e-9}]]
+    return [list $steps $points $stop]
+}
+
+# Lock at each offset of a carrier stepped outward from the centre in one
+# run, injection on from the start. offsets are in % of centre, signed by
+# sign, and a 1 is returned for each offset where the oscillator's mean
+# frequency is within tolerance of the carrier's. The first step starts
+# with the tank and is measured from 150 ns, as a free-running run is.
+# Later steps move the phase of a locked tank within a few time constants
+# of Adler's equation, some 4 ns, and are measured from 30 ns.
+proc corerun::holding {code centre sign offsets vin tolerance} {
+    variable count
+    lassign [schedule $centre $sign $offsets %.9g] steps points stop
+    set measures {}
+    set index 0
+    foreach step $steps {
+        lassign $step offset start end fin cycles from
+        lappend measures \
+            ".meas tran first$index when v(osc_clk)=\{vdd/2\} rise=1 td=$from" \
+            ".meas tran last$index when v(osc_clk)=\{vdd/2\} rise=[expr {$cycles + 1}] td=$from"
+        incr index
+    }
     set carrier [list "vphase phase 0 pwl($points)" "bcarrier carrier 0 v=$vin*sin(v(phase))"]
     set text [deck $code 1 $centre $vin [format %.6e $stop] $carrier]
     append text \n [join $measures \n] \n .end
@@ -195,7 +211,7 @@ proc corerun::holding {code centre sign offsets vin tolerance} {
     set locked {}
     set index 0
     foreach step $steps {
-        lassign $step fin cycles
+        lassign $step - - - fin cycles
         set span [expr {[value $values last$index $where] - [value $values first$index $where]}]
         lappend locked [expr {abs($cycles / $span - $fin) / $fin < $tolerance}]
         incr index
@@ -324,7 +340,6 @@ proc corerun::edge {code centre sign vin {start 4.5} {step 0.25} {maximum 15.0} 
 proc corerun::ladder {code centre sign offsets vin tolerance {step 0.25} {maximum 15.0}} {
     variable count
     set half [expr {[setting SIGNOFF_VDD 1.8] / 2.0}]
-    set pi [expr {acos(-1)}]
     set ladder [llength $offsets]
     set next [expr {[lindex $offsets end] + $step}]
     while {$next <= $maximum + 1e-9} {
@@ -332,37 +347,17 @@ proc corerun::ladder {code centre sign offsets vin tolerance {step 0.25} {maximu
         set next [expr {$next + $step}]
     }
 
-    # steps, the phase at each step's end, and the ladder's measures
-    set start 0.0
-    set phase 0.0
-    set points [list 0 0]
+    # steps and the ladder's measures
+    lassign [schedule $centre $sign $offsets %.12g] steps points stop
     set measures {}
-    set steps {}
-    set index 0
-    foreach offset $offsets {
-        if {$index == 0} {
-            lassign {300e-9 150e-9 120} length settle cycles
-        } else {
-            lassign {110e-9 30e-9 60} length settle cycles
-        }
-        set fin [expr {$centre * (1 + $sign * $offset / 100.0)}]
-        set end [expr {$start + $length}]
-        set phase [expr {$phase + 2 * $pi * $fin * $length}]
-        lappend points [format %.6e $end] [format %.12g $phase]
-        lappend steps [list $offset $start $end $fin $cycles]
-        if {$index < $ladder} {
-            set from [format %.6e [expr {$start + $settle}]]
-            lappend measures \
-                "if stop_time > [format %.6e $end]" \
-                "meas tran first$index when v(osc_clk)=$half rise=1 td=$from" \
-                "meas tran last$index when v(osc_clk)=$half rise=[expr {$cycles + 1}] td=$from" \
-                "end"
-        }
-        set start $end
-        incr index
+    for {set index 0} {$index < $ladder} {incr index} {
+        lassign [lindex $steps $index] offset start end fin cycles from
+        lappend measures \
+            "if stop_time > [format %.6e $end]" \
+            "meas tran first$index when v(osc_clk)=$half rise=1 td=$from" \
+            "meas tran last$index when v(osc_clk)=$half rise=[expr {$cycles + 1}] td=$from" \
+            "end"
     }
-    set stop [expr {$start + 5e-9}]
-    lappend points [format %.6e $stop] [format %.12g [expr {$phase + 2 * $pi * $fin * 5e-9}]]
 
     set carrier [concat [list "vphase phase 0 pwl($points)" "bcarrier carrier 0 v=$vin*sin(v(phase))"] \
         [detector 290e-9 300e-9]]

@@ -125,6 +125,24 @@ module saulock_reset_tb;
 
   integer clocks;
 
+  // en or por_n low for 30 ns mid check window, then mid search window
+  task automatic mid_windows(input bit use_por);
+    string what;
+    what = use_por ? "por_n pulse with en high" : "en falls";
+    await(Win, 1'b1, 2000.0);
+    #10;
+    if (use_por) pulse({what, " mid check window"}, 30.0);
+    else         drop({what, " mid check window"}, 30.0);
+    for (clocks = 0; clocks < 3; clocks = clocks + 1) begin
+      await(Win, 1'b1, 2000.0);
+      await(Win, 1'b0, 2000.0);
+    end
+    await(Win, 1'b1, 2000.0);
+    #60;
+    if (use_por) pulse({what, " mid search window"}, 30.0);
+    else         drop({what, " mid search window"}, 30.0);
+  endtask
+
   initial begin
     string params;
     string power_up;
@@ -189,16 +207,7 @@ module saulock_reset_tb;
     drop("en falls in the start delay", 30.0);
 
     // mid-window, in a check window and in the search
-    await(Win, 1'b1, 2000.0);
-    #10;
-    drop("en falls mid check window", 30.0);
-    for (clocks = 0; clocks < 3; clocks = clocks + 1) begin
-      await(Win, 1'b1, 2000.0);
-      await(Win, 1'b0, 2000.0);
-    end
-    await(Win, 1'b1, 2000.0);
-    #60;
-    drop("en falls mid search window", 30.0);
+    mid_windows(1'b0);
 
     // on a rising clock edge, in the same instant
     for (clocks = 0; clocks < 40; clocks = clocks + 1) begin
@@ -225,16 +234,7 @@ module saulock_reset_tb;
 
     // por_n pulses with en high, mid check window and mid search window
     pulse("por_n pulse with en high after cal_done", 30.0);
-    await(Win, 1'b1, 2000.0);
-    #10;
-    pulse("por_n pulse with en high mid check window", 30.0);
-    for (clocks = 0; clocks < 3; clocks = clocks + 1) begin
-      await(Win, 1'b1, 2000.0);
-      await(Win, 1'b0, 2000.0);
-    end
-    await(Win, 1'b1, 2000.0);
-    #60;
-    pulse("por_n pulse with en high mid search window", 30.0);
+    mid_windows(1'b1);
     await(CalDone, 1'b1, 4000.0);
     #100;
 

@@ -32,7 +32,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 | Pin | Direction | Description |
 | --- | --- | --- |
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | input | Enable, active high. Low is sleep, and every rising edge starts a new calibration. |
+| en | input | Enable, active high. Low is sleep, and every rising edge starts a new calibration. With en already high, the end of the power-on reset starts one. |
 | rf_in | input | Received carrier, 150 mV peak behind 300 ohm in the testbenches |
 | ind_p, ind_n | inout | Ends of the centre-tapped tank inductor, whose tap is at vdd |
 | clk_out | output | Full-swing clock at the carrier frequency, into 50 fF |
@@ -92,7 +92,11 @@ The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from 
 
 ![Wake-up at tt and 915 MHz](doc/wakeup_tt_915.png)
 
-### 2.3 Without a carrier, and with a late one
+### 2.3 Power-up with en high
+
+A power-on reset holds every analog block asleep through en_on = en AND por_n and clears the logic through its input por_n, so the circuit starts the same way whether the supply comes up with en high, before en or while en toggles. The supply testbench ramps the reference and the reset from 0 V with en tied high, and the powerup testbench does the same to the whole circuit, which calibrates and locks within the wake-up row from the moment the supply reaches 1.62 V. `doc/power_up.rst` gives the figures at every corner and the other orders.
+
+### 2.4 Without a carrier, and with a late one
 
 With no carrier the carrier slicer squares the tank's own signal, which reaches rf_in through the injection pair, and the logic runs on it. The logic tells that signal by its frequency: the check windows run at code 0 and the first step at code 16, and a first step that counts within 10 of four times the check count starts the search again, with injection off and cal_done low. The nocarrier testbench runs the whole circuit for 1.3 us with the carrier source at 0 V, and cal_done and inj_en stayed low at tt, ss and ff in the CI run above. A carrier that starts during the search ends within one code of the code that it gets from en: the logic testbench around the real-number model sweeps its arrival over the whole search at 902 and 928 MHz with the tables of the three corners, and `make latecarrier` runs one late arrival on transistors. A carrier lost after the first step still lets cal_done rise on the leak. `doc/no_carrier.rst` gives the figures and the cases.
 
@@ -102,7 +106,8 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, and the l
 
 | Block | File | Contents |
 | --- | --- | --- |
-| saulock_bias | saulock_bias.spice, saulock_bias_core.spice | Beta-multiplier reference near weak inversion, start-up kick, enable clamps, two 20 uA outputs |
+| saulock_bias | saulock_bias.spice, saulock_bias_core.spice | Beta-multiplier reference near weak inversion, start-up kick recharged while the loop is at zero current, enable clamps, two 20 uA outputs |
+| saulock_por | saulock_por.spice | Power-on reset: supply detector (one pfet and one nfet gate drop), hold timer, latch that leaves only leakage once released |
 | saulock_osc | saulock_osc.spice | Cross-coupled pair with a designed 10% imbalance, 0.72 mA tail, injection pair with a 0.7 mA switched tail |
 | saulock_bank | saulock_bank.spice | Fixed MIM capacitance and five binary-weighted bits, each built from 2^k unit cells of two MIM plates and one nfet switch |
 | saulock_slicer | saulock_slicer.spice | AC-coupled resistive-feedback inverter, full-swing stages, power gating |
@@ -112,7 +117,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, and the l
 | saulock | saulock.spice | Whole circuit |
 | saulock_model | model/saulock_model.sv | Real-number model of the analog blocks around saulock_sar: code table, start-up delay, Adler's equation once injection is on, the two prescalers and a carrier slicer that follows the carrier or the tank's leak (`doc/model.rst`) |
 
-The core (oscillator, bank, oscillator slicer and the kit's clkbuf_8) is drawn by Magic Tcl scripts under `layout/` from the kit's device generators: one script a subcell, `layout/saulock_core.tcl` for the assembly and `layout/draw.tcl` for the drawing helpers they share. The cross pair and the injection pair are interdigitated in common centroid with dummies, the bank is a 7 by 5 array of its unit cell with bit 4 on the rim, bit 0 at the centre and a ring of dummy units, and the tank runs symmetrically on metal4 from the bank's pins to the oscillator's. `signoff/saulock_core.toml` checks the core and each subcell with DRC, LVS and C-only extraction and judges the core's duty row on its extracted netlist. Every whole-circuit run and the calibration and lockrange commands of `signoff/saulock.toml` simulate the extracted core; the reference, the carrier slicer and the prescalers stay schematics. The core below (273.5 by 202.9 um, 55,480 um2) and its bank (197.0 by 114.4 um) were plotted by `scripts/layout_plot.py`, the script of `make layout-plot`, from the GDS that `make layout` drew in the clean-clone CI run of commit 71d89c7.
+The core (oscillator, bank, oscillator slicer and the kit's clkbuf_8) is drawn by Magic Tcl scripts under `layout/` from the kit's device generators: one script a subcell, `layout/saulock_core.tcl` for the assembly and `layout/draw.tcl` for the drawing helpers they share. The cross pair and the injection pair are interdigitated in common centroid with dummies, the bank is a 7 by 5 array of its unit cell with bit 4 on the rim, bit 0 at the centre and a ring of dummy units, and the tank runs symmetrically on metal4 from the bank's pins to the oscillator's. `signoff/saulock_core.toml` checks the core and each subcell with DRC, LVS and C-only extraction and judges the core's duty row on its extracted netlist. Every whole-circuit run and the calibration and lockrange commands of `signoff/saulock.toml` simulate the extracted core; the reference, the power-on reset, the carrier slicer and the prescalers stay schematics. The core below (273.5 by 202.9 um, 55,480 um2) and its bank (197.0 by 114.4 um) were plotted by `scripts/layout_plot.py`, the script of `make layout-plot`, from the GDS that `make layout` drew in the clean-clone CI run of commit 71d89c7.
 
 ![Core layout](doc/saulock_core_layout.png)
 
@@ -150,6 +155,7 @@ The targets are listed in the following table.
 | `make model-amplitudes` | The same sweep at carrier peaks of 100 and 200 mV at tt, ss and ff, each with its own lock term |
 | `make model-params RUN_DIR=...` | Copies the model testbench's parameter files of a sign-off run into `model/params/` |
 | `make flow` | The flow testbench alone: the logic through the stock OpenROAD flow on sky130hd, with its violations, slack and power over one calibration (`flow/config.mk`, `flow/saulock_sar.sdc`) |
+| `make powerup` | The whole circuit with en tied high through a 10 ns supply ramp at tt and ff, beside the powerup rows at ss; results in `doc/power_up.rst` |
 | `make weakest` | The whole circuit at 915 MHz at each corner with the carrier stepped down from 70 mV until it fails to lock; results in `doc/datasheet.rst` |
 | `make noise` | The slicers' noise and added jitter from .noise at tt, ss and ff; results in `doc/noise.rst` |
 | `make datasheet-plots RUN_DIR=... RUN="..." AMP_RUN="..."` | The datasheet's curves in `doc/` and their data in `doc/data/`, from a sign-off run and the runs of `make model-amplitudes` |
