@@ -583,11 +583,12 @@ stopped after its first code.
 ----------------------------
 
 The table gives the minutes of single-thread runs of each testbench in
-the clean-clone CI run of commit aba2cc4 on 8 cores, in a fresh folder
+the clean-clone CI run of commit 11d6081 on 8 cores, in a fresh folder
 with a copy of the shared documents and an empty HOME and nothing else
-on the machine, as printed by ``scripts/bench_minutes.tcl``. A run's
-wall time is its CPU time, since each runs on one thread. Earlier runs
-are in the history of this file.
+on the machine, as printed by ``scripts/bench_minutes.tcl``, beside
+those of the clean-clone CI run of commit aba2cc4. A run's wall time is
+its CPU time, since each runs on one thread. Earlier runs are in the
+history of this file.
 
 .. list-table::
    :header-rows: 1
@@ -596,71 +597,105 @@ are in the history of this file.
      - Runs
      - CPU minutes
      - Longest run
+     - CPU minutes, aba2cc4
    * - calibration
      - 8
+     - 55.9
+     - 7.2
      - 50.2
-     - 6.5
    * - core
      - 3
+     - 6.2
+     - 2.2
      - 6.4
-     - 2.1
    * - flow
      - 1
-     - 3.1
+     - 2.7
+     - 2.7
      - 3.1
    * - lockrange
      - 3
+     - 65.8
+     - 23.1
      - 86.4
-     - 29.5
    * - logic
      - 1
-     - 0.3
+     - 0.5
+     - 0.5
      - 0.3
    * - model
      - 3
+     - 61.8
+     - 21.4
      - 60.6
-     - 20.8
    * - nocarrier
      - 3
+     - 20.1
+     - 7.3
      - 19.0
-     - 6.8
+   * - powerup
+     - 1
+     - 9.4
+     - 9.4
+     - new
    * - prescaler
      - 3
+     - 5.2
+     - 1.9
      - 5.1
-     - 1.8
    * - sleep
      - 3
+     - 28.4
+     - 12.4
      - 28.0
-     - 11.1
    * - stability
      - 3
+     - 0.0
      - 0.0
      - 0.0
    * - startup
      - 3
      - 0.1
+     - 0.0
      - 0.1
+   * - supply
+     - 3
+     - 1.2
+     - 0.4
+     - new
    * - wakeup
      - 8
+     - 94.9
+     - 12.6
      - 83.6
-     - 11.2
    * - total
      -
-     - 342.8
+     - 352.1
      -
+     - 342.8
 
-The spec check of signoff/saulock.toml took 44.5 minutes, the fault
-stage 484 s and the whole CI run 54 minutes, against 60 allowed.
-Sign-off starts the runs in the order of the rows, the locked file's
-first, so the lockrange, model, logic and flow testbenches start
-together, and the flow ends in its first four minutes. The model
-testbench's longest corner took 20.8 minutes, inside its 21. On a
-machine with 2 cores the 342.8 minutes of runs alone would take about
-2.9 hours, well above the 120 minutes of CI there. A second
-clean-clone CI run, of commit c460412 (documents and a label of the
-results table on top of aba2cc4), took 55 minutes under the same
-conditions, with 347.8 minutes of runs and a fault stage of 494 s, and
-gave the same results table to the last digit.
+The spec check of signoff/saulock.toml took 46.7 minutes, the fault
+stage 505 s and the whole CI run 57 minutes, against the 55 minutes and
+345 testbench minutes that were set for this work. Both were missed.
+The lockrange testbench was cut from 86.4 to 65.8 minutes and its
+longest run from 29.5 to 23.1 minutes (section 5.20), and the model
+testbench's edge search starts at 5%, which paid for the new powerup,
+supply and logic runs (11.3 minutes). The whole-circuit runs with the
+logic under d_cosim took 11 to 14% longer each than in the run of
+aba2cc4 (wakeup 94.9 against 83.6 minutes, calibration 55.9 against
+50.2) on decks that differ by the power-on reset, its gate, the
+reference's new start-up device and the supply source, and this
+accounts for the rest of the excess. Three 400 ns runs of
+the tt wake-up deck side by side, with and without the reset and with a
+steady or a piecewise-linear supply, took
+40,320 to 40,323 timepoints each and 144 to 148 s, so neither change
+costs a measurable amount. The same decks took 151 to 176 s each when
+they ran beside the last minutes of the CI run, so a run's cost follows
+the machine's load by that much. Sign-off starts the project's
+rows after every locked row, so the powerup and nocarrier runs started
+34.5 and 37 minutes into the spec check and ended it. On a machine with
+2 cores the 352.1 minutes of runs alone would take about 2.9 hours,
+well above the 120 minutes of CI there.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------

@@ -287,8 +287,8 @@ work still to come then raised the other four.
 
 With every row of the specification met, runs of the landed design
 tried cases that no row names, and a reading of the work beyond the
-specification raised the faults below. Only the first and the last are
-repaired so far. The others stand open until the work that they name is
+specification raised the faults below. Only the first is repaired so
+far, and the last in part. The others stand open until the work that they name is
 built, and the table says so.
 
 .. list-table::
@@ -355,5 +355,7 @@ built, and the table says so.
      - Each addition of runs names the cuts that pay for it.
      - At the code for 915 MHz the ladder and the edge search share one
        run, and the first step of a ladder is measured from 150 ns
-       (design notes 5.20). Testbench minutes of the clean-clone CI run
-       are in design notes 5.10.
+       (design notes 5.20). The clean-clone CI run of commit 11d6081
+       took 57 minutes and 352.1 testbench minutes, above the 55 and 345
+       set for this step, so the finding stays open (design notes
+       5.10).

@@ -30,8 +30,8 @@ gives the supply at which the reset ends on the slow ramp, the time
 from the supply reaching 1.60 V (1% below 1.62 V, so that the ss
 corner's own end value counts) to the end of the reset on the fast
 ramp, and the time from that moment to the reference's last sample
-outside 5% of its final value (schematic, signoff sim of the supply
-testbench at commit c285936). A reference already inside 5% at that
+outside 5% of its final value (schematic, supply testbench of the
+clean-clone CI run of commit 11d6081). A reference already inside 5% at that
 moment reads 0.
 
 .. list-table::
@@ -71,8 +71,9 @@ The powerup testbench ramps the whole circuit's supply from 0 V in
 with the moment the supply reaches 1.62 V in place of en's edge. The
 rows are set at ss, where the reference starts slowest, and
 ``make powerup`` runs tt and ff. The table gives the figures
-(extracted core; ss from signoff sim of the powerup testbench, tt and
-ff from make powerup, both at commit c285936).
+(extracted core; ss from the clean-clone CI run of commit 11d6081, tt
+and ff from make powerup at commit c285936, whose circuits and
+testbenches are those of 11d6081).
 
 .. list-table::
    :header-rows: 1

@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit aba2cc4, with a copy of the shared documents beside it, an empty HOME and nothing else running on the machine. That CI run took 54 minutes on 8 cores, with 342.8 minutes of single-thread testbench runs, and both configurations ended in SIGNOFF PASS. Every figure of it other than the flow rows equals that of the earlier clean-clone CI runs of commits c1abff5 and aa25892 (model and logic rows) to the printed digit. Every whole-circuit run (wakeup, calibration, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is described in `doc/model.rst`. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last change, which they do not cover).
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 11d6081, with a copy of the shared documents beside it, an empty HOME and nothing else running on the machine. That CI run took 57 minutes on 8 cores, with 352.1 minutes of single-thread testbench runs (design notes 5.10), and both configurations ended in SIGNOFF PASS. Every whole-circuit run (wakeup, calibration, powerup, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the power-on reset, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, supply, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is described in `doc/model.rst`. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last two changes and the power-on reset, which they do not cover).
 
 ### 2.1 Typical corner
 
@@ -48,47 +48,50 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 
 | Row | Limit | Figure at tt | Source | Testbench |
 | --- | --- | --- | --- | --- |
-| Lock, period error over 64 cycles, 902 / 915 / 928 MHz | at most 0.1% | 1.7e-5 / 2.1e-5 / 5.8e-6 % | extracted core | wakeup |
+| Lock, period error over 64 cycles, 902 / 915 / 928 MHz | at most 0.1% | 4.1e-5 / 5.3e-6 / 4.2e-5 % | extracted core | wakeup |
 | Cycle slips in the hold window | 0 | 0 at each carrier | extracted core | wakeup |
-| Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1009 / 1003 / 985 ns | extracted core | wakeup |
-| Clock duty cycle into 50 fF, 902 / 915 / 928 MHz | 45 to 55% | 50.3 / 50.2 / 50.2 % | extracted core | wakeup |
+| Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1007 / 996 / 985 ns | extracted core | wakeup |
+| Clock duty cycle into 50 fF, 902 / 915 / 928 MHz | 45 to 55% | 50.3 / 50.2 / 50.3 % | extracted core | wakeup |
 | Active current, locked, 1.8 V | at most 2.4 mA | 1.99 mA | extracted core | wakeup |
-| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | -0.31 / +0.18 % (codes 16 / 11) | extracted core | wakeup |
-| Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | +0.11 to +0.15 % (code 13 in each) | extracted core | calibration |
+| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | -0.30 / -0.55 % (codes 16 / 12) | extracted core | wakeup |
+| Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | +0.13 to +0.15 % (code 13 in each) | extracted core | calibration |
 | Spread at the middle code before calibration, 902 / 928 MHz | reported | -0.31 / -3.09 % | extracted core | wakeup |
 | Lock range below and above the centre, codes for 902, 915, 928 MHz | at least 3% | 5.25% or more each side (the stepped ceiling) | extracted core | lockrange |
-| Reference settled within 5% after enable | at most 300 ns | 49 ns | schematic | startup |
+| Reference settled within 5% after enable | at most 300 ns | 52 ns | schematic | startup |
 | Peak loop gain of the reference | at most -3 dB | -8.0 dB | schematic | stability |
 | Phase margin, carrier slicer / oscillator slicer | at least 45 deg | 87.5 / 85.0 deg | schematic | stability |
-| Sleep current at 70 C, entered from a running state | at most 2 uA | 0.019 uA | extracted core | sleep |
-| Stretch: lock with a 100 mV carrier | at most 0.1% | 1.3e-6 % | extracted core | wakeup |
-| Stretch: energy from enable to lock | at most 2 nJ | 2.60 nJ, unmet, without the logic's switching | extracted core | wakeup |
-| Own, reported: the logic's energy over one calibration, slow / fast view | reported | 0.82 / 1.21 nJ | flow | flow |
-| Model wake-up against transistors at 915 MHz | within 15% | -1.78 % (985 against 1003 ns) | model and extracted core | model |
+| Sleep current at 70 C, entered from a running state | at most 2 uA | 0.018 uA | extracted core | sleep |
+| Stretch: lock with a 100 mV carrier | at most 0.1% | 4.2e-5 % | extracted core | wakeup |
+| Stretch: energy from enable to lock | at most 2 nJ | 2.57 nJ, unmet, without the logic's switching | extracted core | wakeup |
+| Own, reported: the logic's energy over one calibration, slow / fast view | reported | 0.76 / 1.11 nJ | flow | flow |
+| Model wake-up against transistors at 915 MHz | within 15% | -1.59 % (980 against 996 ns) | model and extracted core | model |
 | Channels of 500 kHz from 902 to 928 MHz that fail calibration or lock | 0 | 0 (worst free-running error +0.80 %) | model | model |
-| Logic bench failures around the model, unknown outputs after reset | 0, 0 | 0 (35 cases), 0 (RTL and netlist) | model | logic |
-| Flow violations, setup and hold slack, slow and fast views | 0, 0 ns, 0 ns | 0, 0.070 ns, 0.071 ns | flow | flow |
+| Logic bench failures around the model, unknown outputs after reset | 0, 0 | 0 (42 cases), 0 (three power-ups, RTL and netlist) | model | logic |
+| Flow violations, setup and hold slack, slow and fast views | 0, 0 ns, 0 ns | 0, 0.218 ns, 0.135 ns | flow | flow |
 | Own: prescaler count against slicer edges | 0 | 0 | schematic | prescaler |
 | Own: tank swing per side, code 0 / code 31 | 120 to 450 mV | 312 / 217 mV | extracted core | core |
 | Own: clk_out duty, free-running, code 0 / code 31 | 45 to 55% | 50.8 / 50.6 % | extracted core | core |
-| Own: peak gate-source voltage of the cross pair | at most 2.0 V | 1.17 V | extracted core | core |
-| Own: calibrated code for 928 / 902 MHz | at least 3 / at most 28 | 11 / 16 | extracted core | wakeup |
+| Own: peak gate-source voltage of the cross pair | at most 2.0 V | 1.16 V | extracted core | core |
+| Own: calibrated code for 928 / 902 MHz | at least 3 / at most 28 | 12 / 16 | extracted core | wakeup |
 | Own: cal_done and inj_en with no carrier, 1.3 us from time zero | never high | never high | extracted core | nocarrier |
 | Own, reported: leak of the tank at rf_in and supply current with no carrier | reported | 14.7 mV peak to peak, 1.49 mA | extracted core | nocarrier |
 | Own, reported: edge of the holding range below / above the centre, code for 915 MHz | reported | 7.00 / 6.25 % | extracted core | lockrange |
 | Core configuration: clk_out duty of the drawn core alone into 50 fF, codes 0 and 31 | 45 to 55% | 50.70 to 51.01 % | layout (signoff/saulock_core.toml) | core |
+| Own: reference within 5% after a 10 ns / 10 us supply ramp with en high, from 1.60 V | at most 300 ns | 99 / 0 ns | schematic | supply |
+| Own: power-on reset released after both ramps | released | released, at 1.29 V on the 10 us ramp | schematic | supply |
+| Own, at ss: whole circuit after a 10 ns supply ramp with en high, lock error, slips, supply at 1.62 V to lock | 0.1%, 0, 1500 ns | 3.1e-5 %, 0, 1127 ns | extracted core | powerup |
 
 The datasheet, `doc/datasheet.rst`, gives every row at every corner with the code tables, the lock range against code and carrier amplitude, the weakest carrier that locks, the currents, start-up, the special cases and a noise estimate, with its curves.
 
-Every whole-circuit run holds the logic as RTL under d_cosim, which draws no supply current, so the energy from enable to lock (2.60 nJ at tt, extracted core) leaves out the logic's own switching. The wakeup_energy row judges that figure alone. The flow testbench computes the logic's share with OpenSTA on the routed netlist, from the activity of the logic testbench's calibration at 915 MHz: 0.82 nJ at the slow view and 1.21 nJ at the fast view (flow testbench of the clean-clone CI run of commit aba2cc4), so a wake-up takes 3.4 to 3.8 nJ in all.
+Every whole-circuit run holds the logic as RTL under d_cosim, which draws no supply current, so the energy from enable to lock (2.57 nJ at tt, extracted core) leaves out the logic's own switching. The wakeup_energy row judges that figure alone. The flow testbench computes the logic's share with OpenSTA on the routed netlist, from the activity of the logic testbench's calibration at 915 MHz: 0.76 nJ at the slow view and 1.11 nJ at the fast view (flow testbench of the clean-clone CI run of commit 11d6081), so a wake-up takes 3.3 to 3.7 nJ in all.
 
-The lockrange testbench steps the carrier outward to 5.25% for the 3% row. At the code for 915 MHz it then finds the edge itself, by stepping the carrier outward by 0.25% every 110 ns from 4.5% until a phase detector in the testbench sees the core slip (design notes 5.11). The band-edge calibration rows come from the wake-up runs, whose command runs the core at the calibrated code and at the middle code with injection off after the whole circuit has locked (design notes 5.14).
+The lockrange testbench steps the carrier outward to 5.25% for the 3% row. At the code for 915 MHz the same run then finds the edge itself, by stepping the carrier on by 0.25% every 110 ns until a phase detector in the testbench sees the core slip (design notes 5.11 and 5.20). The band-edge calibration rows come from the wake-up runs, whose command runs the core at the calibrated code and at the middle code with injection off after the whole circuit has locked (design notes 5.14).
 
 ### 2.2 Every corner
 
 `doc/results.md` gives every row at tt, ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 70 C, low resistors and capacitors), with each testbench's netlist, generated by `make results` (`scripts/results_table.tcl`) from the spec folder of the same CI run. The drawn core's own configuration, `signoff/saulock_core.toml`, ended in SIGNOFF PASS in that run.
 
-The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp` from the waveforms of that sign-off run (`make wakeup` draws the same plot from a fresh run). The tank starts within about 20 ns of the enable edge, the logic runs one short oscillator check at code 0 and five windows of 128 carrier cycles, and injection turns on at 993 ns.
+The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp`, as `make wakeup` drew it in a fresh clone of commit 11d6081. The tank starts within about 30 ns of the enable edge, the logic runs one short oscillator check at code 0 and five windows of 128 carrier cycles, and cal_done and injection rise 974 ns after en.
 
 ![Wake-up at tt and 915 MHz](doc/wakeup_tt_915.png)
 
@@ -148,7 +151,7 @@ The targets are listed in the following table.
 | --- | --- |
 | `make` | Compiles the RTL for d_cosim, checks that the committed gate-level netlist matches a fresh synthesis, draws the layouts into `build/layout/` and writes the core's extracted netlist with its parallel fingers merged (`build/layout/saulock_core_merged.spice`) |
 | `make test` | The project's tests: the measurement scripts on generated signals, and the logic testbench around the model on the RTL and on the synthesised netlist |
-| `make wakeup` | Builds the logic and the extracted core, then runs one wake-up at tt and 915 MHz and plots it to `doc/wakeup_tt_915.png` (11 minutes on one core in a fresh clone of commit 67381fd, building included, with gnuplot installed as in the table above; that commit ran before every simulation used the KLU solver, which made the wake-up run about a third shorter) |
+| `make wakeup` | Builds the logic and the extracted core, then runs one wake-up at tt and 915 MHz and plots it to `doc/wakeup_tt_915.png` (12.5 minutes on one core in a fresh clone of commit 11d6081 with an empty HOME, building included, with gnuplot installed as in the table above) |
 | `make latecarrier` | One wake-up at tt with a 928 MHz carrier that starts at 400 ns, inside the search, judged from the carrier's start (15 minutes on one core in a fresh clone of commit fa62a5a, before the KLU solver); results in `doc/no_carrier.rst` |
 | `make crossings` | Each block's shortest testbench and the calibration at both band edges at the crossings of the ranges, the whole circuit at the slow, cold crossing with low resistors and capacitors, and a second wake-up; results in `doc/crossings.rst` |
 | `make modelfault` | The model's lock term rebuilt at tt from one lock-range run, with the other terms from `model/params`, and the 53-channel sweep; fails when a channel fails (the planted circuit fault of the model runs it) |
