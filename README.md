@@ -167,4 +167,14 @@ The targets are listed in the following table.
 | `make signoff` | `signoff run signoff/saulock.toml`, most of a CI run: its spec check took 31.5 of the 32 minutes of the clean-clone CI run of commit c1abff5 on 8 cores |
 | `bash .ci/run` | Everything CI does |
 
+Sign-off plants the faults below in a copy of the project and requires each to fail its check. Every patch opens with a line that says it is a deliberate test bug.
+
+| Patch | Fault | Caught by |
+| --- | --- | --- |
+| `tests/faults/kick_on_sleep.patch` | The reference's kick switch gated by sleep instead of en | ref_startup (startup testbench) |
+| `tests/faults/timer_clear_on_reset.patch` | The power-on reset's timer cleared by the reset itself, so the reset never ends | supply_fast_reset (supply testbench) |
+| `tests/faults/injection_mirror_on_oscillator.patch` | The reference's injection mirror drawn onto iref_osc | `make modelfault` (the model's channel sweep) |
+| `tests/faults/restart_keeps_code.patch` | A restarted search keeps its code | logic_bench (logic testbench) |
+| `tests/faults/bank_unit_on_wrong_bit.patch` | One unit of bit 2 drawn on bit 1 in the bank's layout | LVS of `signoff/saulock_core.toml` |
+
 Figures that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
