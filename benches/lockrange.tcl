@@ -14,11 +14,8 @@ set tolerance 1e-4
 set steps {3.0 3.75 4.5 5.25}
 set below {0.75 1.5 2.25}
 
-proc held {code centre sign offsets {locked {}}} {
-    global vin tolerance
-    if {[llength $locked] == 0} {
-        set locked [corerun::holding $code $centre $sign $offsets $vin $tolerance]
-    }
+# The offsets held before the first one lost, and that one.
+proc held {offsets locked} {
     set inside {}
     set lost ""
     foreach offset $offsets flag $locked {
@@ -36,14 +33,15 @@ foreach {target code} [corerun::codes {902e6 915e6 928e6} $vin] {
     puts [format "centre_%d_mhz = %.6g" [expr {round($target / 1e6)}] [expr {$centre / 1e6}]]
 
     foreach {side sign} {low -1 high 1} {
-        set flags {}
         if {$target == 915e6} {
             lassign [corerun::ladder $code $centre $sign $steps $vin $tolerance] flags edge($side) slipped($side) size($side)
+        } else {
+            set flags [corerun::holding $code $centre $sign $steps $vin $tolerance]
         }
-        lassign [held $code $centre $sign $steps $flags] inside lost
+        lassign [held $steps $flags] inside lost
         if {[llength $inside] == 0} {
             set first $lost
-            lassign [held $code $centre $sign $below] inside lost
+            lassign [held $below [corerun::holding $code $centre $sign $below $vin $tolerance]] inside lost
             if {$lost eq ""} {
                 set lost $first
             }

@@ -9,7 +9,7 @@
 // the gated oscillator prescaler. The logic is the module saulock_sar,
 // which the synthesised gate netlist of the same name can replace. The
 // analog blocks run while en and por_n are both high, as the circuit's
-// will once the power-on reset is wired to them.
+// do.
 //
 // Every number comes from a parameter file read at run time by
 // load_params (see the task for its format). A bench then sets the
