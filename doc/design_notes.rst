@@ -695,7 +695,12 @@ the machine's load by that much. Sign-off starts the project's
 rows after every locked row, so the powerup and nocarrier runs started
 34.5 and 37 minutes into the spec check and ended it. On a machine with
 2 cores the 352.1 minutes of runs alone would take about 2.9 hours,
-well above the 120 minutes of CI there.
+well above the 120 minutes of CI there. A second clean-clone CI run, of
+commit a6a32da (the lockrange testbench's ladder flags read by one
+procedure, decks unchanged), took 56 minutes under the same conditions,
+with 360.5 minutes of runs, a longest run of 23.4 minutes (lockrange)
+and a fault stage of 433 s, and both configurations ended in SIGNOFF
+PASS.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------

@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 11d6081, with a copy of the shared documents beside it, an empty HOME and nothing else running on the machine. That CI run took 57 minutes on 8 cores, with 352.1 minutes of single-thread testbench runs (design notes 5.10), and both configurations ended in SIGNOFF PASS. Every whole-circuit run (wakeup, calibration, powerup, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the power-on reset, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, supply, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is described in `doc/model.rst`. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last two changes and the power-on reset, which they do not cover).
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 11d6081, with a copy of the shared documents beside it, an empty HOME and nothing else running on the machine. That CI run took 57 minutes on 8 cores, with 352.1 minutes of single-thread testbench runs (design notes 5.10), and both configurations ended in SIGNOFF PASS. A second clean-clone CI run, of commit a6a32da, passed in 56 minutes with 360.5 testbench minutes. Every whole-circuit run (wakeup, calibration, powerup, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the power-on reset, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, supply, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is described in `doc/model.rst`. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last two changes and the power-on reset, which they do not cover).
 
 ### 2.1 Typical corner
 
