@@ -30,10 +30,9 @@ set hold_start 1.5e-6
 # Block runs
 # ----------------------------------------------------------------------
 
-# Free-running frequency of the core over 60 cycles from 120 ns, which
-# reads within 0.003% of corerun::frequency's 100 cycles from 150 ns at
-# codes 0, 8 and 16 at tt, with the tank's start as well: the first slicer edge after which every edge
-# follows at the free-running period, timed from en.
+# Free-running frequency of the core as corerun::frequency measures it,
+# with the tank's start as well: the first slicer edge after which every
+# edge follows at the free-running period, timed from en.
 proc free_run {code {extra {}} {saves {}} {carrier {}}} {
     global vin vdd folder
     lassign {200n 120n 60} stop from cycles

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 
 * Bias, core, the disabled carrier slicer on rf_in and the oscillator
-* prescaler held in clear as the load of osc_clk. The code and inj_en
+* prescaler's input stages as the load of osc_clk. The code and inj_en
 * arrive through kit buffers as they do from the logic, and the carrier
 * drives rf_in through 300 ohm. The core itself is not in here: each
 * deck places it at its own top level on the ports below, where sign-off
@@ -23,7 +23,11 @@ xbias vdd 0 en iref_osc iref_inj saulock_bias
 xind  tank_p tank_n vdd saulock_inductor
 
 xrf_slicer vdd 0 0 rf_in rf_clk saulock_slicer
-xdivider   vdd 0 en osc_clk 0 vdd q1 q2 saulock_prescaler
+
+* A prescaler held in clear is static past its input stages, so they
+* alone load osc_clk. The whole prescaler gave the same free-running
+* period to six digits at tt and code 13, and took 37% longer.
+xdivider   vdd 0 osc_clk divider_in_n divider_in_d saulock_prescaler_input
 cload      clk_out 0 50f
 
 rsrc  carrier rf_in 300

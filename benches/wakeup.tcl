@@ -18,8 +18,8 @@ lassign [wholerun::wakeup $fin $vin $start] code
 # Free-running error at the calibrated code and the middle code
 # ----------------------------------------------------------------------
 
-# The calibration rows judge the band edges only, but every wake-up
-# prints its calibration error (one core run), so that a run at 915 MHz
-# alone, as in make wakeup, measures each row that it is judged on. The
-# spread at the middle code is printed at the band edges only.
-wholerun::free_running $code $fin $vin [expr {$fin != 915e6}]
+# Only the band-edge rows read these, so a run at 915 MHz skips its core
+# run. The mismatch row has runs of its own in calibration.tcl.
+if {$fin != 915e6} {
+    wholerun::free_running $code $fin $vin 1
+}

@@ -1015,6 +1015,41 @@ moving one step up with the run that starts at 3%. The testbench took
 seven other simulations. The model testbench's own edge search, for its
 lock term, starts at 5% instead of 4.5% and held 6.5% at tt, as before.
 
+5.21 Core runs with the prescaler's input stages alone
+-----------------------------------------------------
+
+The core set-up of every lockrange, model, calibration and wake-up core
+run held a whole oscillator prescaler in clear as the load of osc_clk.
+Held in clear, everything past its input delay is static, yet its 58
+devices were evaluated at every 10 ps step, a quarter of the devices of
+a core run. The input delay is now its own subcircuit
+(cells/saulock_prescaler_input.spice), which the prescaler instantiates
+where its devices stood, and the set-up places it alone. A free-running
+run at tt and code 13 gave the same osc_clk edges to six digits and
+took 33.9 s against 46.6 s, and 100 ns of the whole-circuit wake-up at
+tt wrote the same waveform files, byte for byte, before and after the
+split (plain ngspice runs).
+
+Free-running frequencies are now read over 60 cycles from 120 ns in a
+200 ns run, as the model testbench's code table already was, instead
+of over 100 cycles from 150 ns in 300 ns. Far from the carrier the two
+agree within 0.008% (codes 0, 13 and 31 at ss and ff with 915 MHz at
+rf_in). Near it they differ by up to 0.06%: the lockrange centres at tt
+moved from 899.26, 910.14 and 922.93 MHz to 899.70, 909.71 and
+922.38 MHz. With injection off, the carrier at rf_in still pulls the
+tank into a beat at the difference frequency, 1 to 3 MHz there, so
+either window reads a part of one beat period. That is 40 times below
+the calibration-error limit, and every ladder step and both edges at
+every corner held exactly as in the CI run of a6a32da (signoff sim of
+the lockrange testbench at tt, ss and ff). A wake-up at 915 MHz no
+longer runs the core for its calibration error, which no row reads
+there.
+
+At tt the lockrange testbench took 780 s against 1101 s, the model
+testbench 914 s against 1034 s and the core testbench 82 s, with every
+figure of the core testbench and of the model testbench's whole-circuit
+run unchanged (signoff sim, up to six runs side by side).
+
 6. Layout
 =========
 

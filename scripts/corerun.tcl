@@ -114,12 +114,15 @@ proc corerun::deck {code injection fin vin stop {carrier ""}} {
     return [join $lines \n]
 }
 
-# Mean free-running oscillator and carrier frequencies over 100 cycles
-# late in a run, from the slicer output's and the carrier's rising edges.
-# A free-running tank settles in 150 ns.
+# Mean free-running oscillator and carrier frequencies over 60 cycles
+# from 120 ns, from the slicer output's and the carrier's rising edges.
+# The carrier at rf_in pulls a tank near its own frequency into a beat
+# far slower than either window, so this differs from a mean over 100
+# cycles from 150 ns by up to 0.06% there, and by 0.008% at most at codes
+# far from the carrier.
 proc corerun::frequency {code fin vin} {
     variable count
-    lassign {300n 150n 100} stop from cycles
+    lassign {200n 120n 60} stop from cycles
     set last [expr {$cycles + 1}]
     set text [deck $code 0 $fin $vin $stop]
     append text \n [join [list \
@@ -188,8 +191,8 @@ proc corerun::schedule {centre sign offsets format} {
 # run, injection on from the start. offsets are in % of centre, signed by
 # sign, and a 1 is returned for each offset where the oscillator's mean
 # frequency is within tolerance of the carrier's. The first step starts
-# with the tank and is measured from 150 ns, as a free-running run is.
-# Later steps move the phase of a locked tank within a few time constants
+# with the tank and is measured from 150 ns, once it has locked. Later
+# steps move the phase of a locked tank within a few time constants
 # of Adler's equation, some 4 ns, and are measured from 30 ns.
 proc corerun::holding {code centre sign offsets vin tolerance} {
     variable count

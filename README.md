@@ -114,7 +114,7 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, and the l
 | saulock_osc | saulock_osc.spice | Cross-coupled pair with a designed 10% imbalance, 0.72 mA tail, injection pair with a 0.7 mA switched tail |
 | saulock_bank | saulock_bank.spice | Fixed MIM capacitance and five binary-weighted bits, each built from 2^k unit cells of two MIM plates and one nfet switch |
 | saulock_slicer | saulock_slicer.spice | AC-coupled resistive-feedback inverter, full-swing stages, power gating |
-| saulock_prescaler | saulock_prescaler.spice | Two TSPC divide-by-two stages counting up, with enable, window gate and clear |
+| saulock_prescaler | saulock_prescaler.spice, saulock_prescaler_input.spice | Two TSPC divide-by-two stages counting up, with enable, window gate and clear, behind an input delay that is its own subcircuit, so that the core's testbench set-up loads osc_clk with it alone |
 | saulock_core | saulock_core.spice | Oscillator, bank, oscillator slicer and the clock driver |
 | saulock_sar | rtl/saulock_sar.sv | Reset synchroniser, oscillator check at code 0, carrier test, five-step search, cycle counter |
 | saulock | saulock.spice | Whole circuit |
