@@ -583,10 +583,10 @@ stopped after its first code.
 ----------------------------
 
 The table gives the minutes of single-thread runs of each testbench in
-the clean-clone CI run of commit 11d6081 on 8 cores, in a fresh folder
+the clean-clone CI run of commit e943006 on 8 cores, in a fresh folder
 with a copy of the shared documents and an empty HOME and nothing else
 on the machine, as printed by ``scripts/bench_minutes.tcl``, beside
-those of the clean-clone CI run of commit aba2cc4. A run's wall time is
+those of the clean-clone CI run of commit 11d6081. A run's wall time is
 its CPU time, since each runs on one thread. Earlier runs are in the
 history of this file.
 
@@ -597,57 +597,57 @@ history of this file.
      - Runs
      - CPU minutes
      - Longest run
-     - CPU minutes, aba2cc4
+     - CPU minutes, 11d6081
    * - calibration
      - 8
+     - 41.2
+     - 5.3
      - 55.9
-     - 7.2
-     - 50.2
    * - core
      - 3
+     - 3.9
+     - 1.4
      - 6.2
-     - 2.2
-     - 6.4
    * - flow
      - 1
+     - 2.3
+     - 2.3
      - 2.7
-     - 2.7
-     - 3.1
    * - lockrange
      - 3
+     - 38.0
+     - 13.0
      - 65.8
-     - 23.1
-     - 86.4
    * - logic
      - 1
-     - 0.5
-     - 0.5
      - 0.3
+     - 0.3
+     - 0.5
    * - model
      - 3
+     - 44.4
+     - 15.3
      - 61.8
-     - 21.4
-     - 60.6
    * - nocarrier
      - 3
+     - 17.5
+     - 6.2
      - 20.1
-     - 7.3
-     - 19.0
    * - powerup
      - 1
+     - 7.6
+     - 7.6
      - 9.4
-     - 9.4
-     - new
    * - prescaler
      - 3
+     - 4.3
+     - 1.5
      - 5.2
-     - 1.9
-     - 5.1
    * - sleep
      - 3
+     - 23.3
+     - 9.6
      - 28.4
-     - 12.4
-     - 28.0
    * - stability
      - 3
      - 0.0
@@ -660,47 +660,40 @@ history of this file.
      - 0.1
    * - supply
      - 3
-     - 1.2
+     - 1.0
      - 0.4
-     - new
+     - 1.2
    * - wakeup
      - 8
+     - 66.9
+     - 8.9
      - 94.9
-     - 12.6
-     - 83.6
    * - total
      -
-     - 352.1
+     - 250.9
      -
-     - 342.8
+     - 352.1
 
-The spec check of signoff/saulock.toml took 46.7 minutes, the fault
-stage 505 s and the whole CI run 57 minutes, against the 55 minutes and
-345 testbench minutes that were set for this work. Both were missed.
-The lockrange testbench was cut from 86.4 to 65.8 minutes and its
-longest run from 29.5 to 23.1 minutes (section 5.20), and the model
-testbench's edge search starts at 5%, which paid for the new powerup,
-supply and logic runs (11.3 minutes). The whole-circuit runs with the
-logic under d_cosim took 11 to 14% longer each than in the run of
-aba2cc4 (wakeup 94.9 against 83.6 minutes, calibration 55.9 against
-50.2) on decks that differ by the power-on reset, its gate, the
-reference's new start-up device and the supply source, and this
-accounts for the rest of the excess. Three 400 ns runs of
-the tt wake-up deck side by side, with and without the reset and with a
-steady or a piecewise-linear supply, took
-40,320 to 40,323 timepoints each and 144 to 148 s, so neither change
-costs a measurable amount. The same decks took 151 to 176 s each when
-they ran beside the last minutes of the CI run, so a run's cost follows
-the machine's load by that much. Sign-off starts the project's
-rows after every locked row, so the powerup and nocarrier runs started
-34.5 and 37 minutes into the spec check and ended it. On a machine with
-2 cores the 352.1 minutes of runs alone would take about 2.9 hours,
-well above the 120 minutes of CI there. A second clean-clone CI run, of
-commit a6a32da (the lockrange testbench's ladder flags read by one
-procedure, decks unchanged), took 56 minutes under the same conditions,
-with 360.5 minutes of runs, a longest run of 23.4 minutes (lockrange)
-and a fault stage of 433 s, and both configurations ended in SIGNOFF
-PASS.
+The whole CI run took 39 minutes, the spec check of
+signoff/saulock.toml 32.8 minutes and its fault stage 290 s, within the
+55 minutes, 345 testbench minutes and 25 minutes a run that were set
+for the power-up work. Part of the drop is the machine's. The
+testbenches that the cuts of section 5.21 do not touch (nocarrier,
+sleep, powerup, prescaler, flow, supply, logic, startup) took 56.4
+minutes against 67.6, 17% less on the same decks. Scaled by that, the
+cuts (the prescaler's input stages alone in core runs, free-running
+frequencies over 200 ns, no core run after a wake-up at 915 MHz) saved
+about 43 minutes of runs at this run's speed and about 51 at that of
+the run of 11d6081, which would then have taken about 300 minutes. The two clean-clone CI runs before, of commits
+11d6081 and a6a32da, took 57 and 56 minutes with 352.1 and 360.5
+minutes of runs and longest runs of 23.1 and 23.4 minutes (lockrange).
+Their whole-circuit runs took 11 to 14% longer each than in the run of
+aba2cc4 on decks whose cost, side by side, differed by nothing
+measurable, so the machine's speed moves these figures by 10 to 20%
+between runs. Sign-off starts the project's rows after every locked
+row, so the powerup and nocarrier runs still start last. On a machine
+with 2 cores the 250.9 minutes of runs alone would take about 2.1
+hours, above the 120 minutes of CI there.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------
@@ -1037,11 +1030,12 @@ agree within 0.008% (codes 0, 13 and 31 at ss and ff with 915 MHz at
 rf_in). Near it they differ by up to 0.06%: the lockrange centres at tt
 moved from 899.26, 910.14 and 922.93 MHz to 899.70, 909.71 and
 922.38 MHz. With injection off, the carrier at rf_in still pulls the
-tank into a beat at the difference frequency, 1 to 3 MHz there, so
-either window reads a part of one beat period. That is 40 times below
-the calibration-error limit, and every ladder step and both edges at
-every corner held exactly as in the CI run of a6a32da (signoff sim of
-the lockrange testbench at tt, ss and ff). A wake-up at 915 MHz no
+tank into a beat at the difference frequency, 2 to 6 MHz there, whose
+period is longer than either window, so each reads a different part of
+it. That is 40 times below the calibration-error limit, and every lock
+range figure and both edges at every corner came out as in the
+clean-clone CI run of commit 11d6081 (signoff sim of the lockrange
+testbench at tt, ss and ff). A wake-up at 915 MHz no
 longer runs the core for its calibration error, which no row reads
 there.
 

@@ -355,7 +355,11 @@ built, and the table says so.
      - Each addition of runs names the cuts that pay for it.
      - At the code for 915 MHz the ladder and the edge search share one
        run, and the first step of a ladder is measured from 150 ns
-       (design notes 5.20). The clean-clone CI run of commit 11d6081
-       took 57 minutes and 352.1 testbench minutes, above the 55 and 345
-       set for this step, so the finding stays open (design notes
-       5.10).
+       (design notes 5.20). Core runs load osc_clk with the oscillator
+       prescaler's input stages alone and read free-running frequencies
+       in 200 ns (design notes 5.21). The clean-clone CI run of commit
+       e943006 took 39 minutes and 250.9 testbench minutes with no run
+       longer than 15.3 minutes, within the 55, 345 and 25 set for this
+       step, though the machine ran some 17% faster in that run
+       (design notes 5.10). Closed for this step; each later addition
+       of runs still names its cuts.

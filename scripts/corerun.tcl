@@ -117,9 +117,9 @@ proc corerun::deck {code injection fin vin stop {carrier ""}} {
 # Mean free-running oscillator and carrier frequencies over 60 cycles
 # from 120 ns, from the slicer output's and the carrier's rising edges.
 # The carrier at rf_in pulls a tank near its own frequency into a beat
-# far slower than either window, so this differs from a mean over 100
-# cycles from 150 ns by up to 0.06% there, and by 0.008% at most at codes
-# far from the carrier.
+# slower than either window, so this differs from a mean over 100 cycles
+# from 150 ns by up to 0.06% there, and by 0.008% at most at codes far
+# from the carrier.
 proc corerun::frequency {code fin vin} {
     variable count
     lassign {200n 120n 60} stop from cycles

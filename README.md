@@ -40,7 +40,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 
 ## 2. Results
 
-The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit 11d6081, with a copy of the shared documents beside it, an empty HOME and nothing else running on the machine. That CI run took 57 minutes on 8 cores, with 352.1 minutes of single-thread testbench runs (design notes 5.10), and both configurations ended in SIGNOFF PASS. A second clean-clone CI run, of commit a6a32da, passed in 56 minutes with 360.5 testbench minutes. Every whole-circuit run (wakeup, calibration, powerup, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the power-on reset, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, supply, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is described in `doc/model.rst`. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last two changes and the power-on reset, which they do not cover).
+The figures below come from the `signoff run signoff/saulock.toml` that `.ci/run` made in a clean clone of commit e943006, with a copy of the shared documents beside it, an empty HOME and nothing else running on the machine. That CI run took 39 minutes on 8 cores, with 250.9 minutes of single-thread testbench runs and no run longer than 15.3 minutes (design notes 5.10), and both configurations ended in SIGNOFF PASS. Against the clean-clone CI run of commit 11d6081, only the three rows of free-running error moved (design notes 5.21), so the figures below that name that run hold for both. Every whole-circuit run (wakeup, calibration, powerup, nocarrier and sleep) and the lockrange and core testbenches simulate the core as drawn and extracted (tagged "extracted core"), with the reference, the power-on reset, the carrier slicer, the prescalers and the logic's kit cells as schematics; the startup, supply, stability and prescaler testbenches hold no core and are schematics. sign-off itself labels every figure "on the schematic", because some block of each run has no layout. The real-number model is described in `doc/model.rst`. The rows still open are listed in `signoff/pending`, and the crossings of the ranges are in `doc/crossings.rst` (run before the logic's last two changes and the power-on reset, which they do not cover).
 
 ### 2.1 Typical corner
 
@@ -53,9 +53,9 @@ The table gives every row of the specification at the typical corner (tt, 1.8 V,
 | Wake-up, enable to lock, 902 / 915 / 928 MHz | at most 1500 ns | 1007 / 996 / 985 ns | extracted core | wakeup |
 | Clock duty cycle into 50 fF, 902 / 915 / 928 MHz | 45 to 55% | 50.3 / 50.2 / 50.3 % | extracted core | wakeup |
 | Active current, locked, 1.8 V | at most 2.4 mA | 1.99 mA | extracted core | wakeup |
-| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | -0.30 / -0.55 % (codes 16 / 12) | extracted core | wakeup |
-| Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | +0.13 to +0.15 % (code 13 in each) | extracted core | calibration |
-| Spread at the middle code before calibration, 902 / 928 MHz | reported | -0.31 / -3.09 % | extracted core | wakeup |
+| Free-running error at the calibrated code, 902 / 928 MHz | within 2.5% | -0.26 / -0.61 % (codes 16 / 12) | extracted core | wakeup |
+| Free-running error at the calibrated code, 915 MHz, 8 mismatch samples | within 2.5% | +0.14 to +0.17 % (code 13 in each) | extracted core | calibration |
+| Spread at the middle code before calibration, 902 / 928 MHz | reported | -0.26 / -3.08 % | extracted core | wakeup |
 | Lock range below and above the centre, codes for 902, 915, 928 MHz | at least 3% | 5.25% or more each side (the stepped ceiling) | extracted core | lockrange |
 | Reference settled within 5% after enable | at most 300 ns | 52 ns | schematic | startup |
 | Peak loop gain of the reference | at most -3 dB | -8.0 dB | schematic | stability |
@@ -85,7 +85,7 @@ The datasheet, `doc/datasheet.rst`, gives every row at every corner with the cod
 
 Every whole-circuit run holds the logic as RTL under d_cosim, which draws no supply current, so the energy from enable to lock (2.57 nJ at tt, extracted core) leaves out the logic's own switching. The wakeup_energy row judges that figure alone. The flow testbench computes the logic's share with OpenSTA on the routed netlist, from the activity of the logic testbench's calibration at 915 MHz: 0.76 nJ at the slow view and 1.11 nJ at the fast view (flow testbench of the clean-clone CI run of commit 11d6081), so a wake-up takes 3.3 to 3.7 nJ in all.
 
-The lockrange testbench steps the carrier outward to 5.25% for the 3% row. At the code for 915 MHz the same run then finds the edge itself, by stepping the carrier on by 0.25% every 110 ns until a phase detector in the testbench sees the core slip (design notes 5.11 and 5.20). The band-edge calibration rows come from the wake-up runs, whose command runs the core at the calibrated code and at the middle code with injection off after the whole circuit has locked (design notes 5.14).
+The lockrange testbench steps the carrier outward to 5.25% for the 3% row. At the code for 915 MHz the same run then finds the edge itself, by stepping the carrier on by 0.25% every 110 ns until a phase detector in the testbench sees the core slip (design notes 5.11 and 5.20). The band-edge calibration rows come from the wake-up runs at 902 and 928 MHz, whose command runs the core at the calibrated code and at the middle code with injection off after the whole circuit has locked (design notes 5.14). In every core run the oscillator prescaler's input stages alone load osc_clk, since the rest of a prescaler held in clear is static (design notes 5.21).
 
 ### 2.2 Every corner
 
