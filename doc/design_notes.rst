@@ -1039,6 +1039,23 @@ testbench at tt, ss and ff). A wake-up at 915 MHz no
 longer runs the core for its calibration error, which no row reads
 there.
 
+The input stages first stood as a second subcircuit in the
+prescaler's own file. The core testbench, a plain deck, then failed with
+an unknown subcircuit, because sign-off gives a deck only the library
+cells that it instantiates, and the core set-up no longer instantiates
+the prescaler. The stages are now a library cell of their own file,
+which sign-off also finds inside the prescaler.
+
+Two other cuts were tried and dropped. ngspice's device bypass
+(option bypass=1) ran a whole-circuit wake-up at tt 26% faster, but it
+skips devices whose voltages move less than the tolerance of reltol
+3e-3, several millivolts: the tank's 90% point moved from 27.2 to
+29.4 ns, one window counted 128 instead of 127 and the search ended on
+code 14 instead of 13, and in the sleep testbench it read 0.035 uA
+against 0.018 uA. Kit buffers replaced by ideal sources in the core
+set-up moved the free-running period by 0.03% and were kept (plain
+ngspice runs at tt).
+
 At tt the lockrange testbench took 780 s against 1101 s, the model
 testbench 914 s against 1034 s and the core testbench 82 s, with every
 figure of the core testbench and of the model testbench's whole-circuit
