@@ -25,9 +25,10 @@ xind  tank_p tank_n vdd saulock_inductor
 xrf_slicer vdd 0 0 rf_in rf_clk saulock_slicer
 
 * A prescaler held in clear is static past its input stages, so they
-* alone load osc_clk. The whole prescaler gave the same free-running
+* alone load osc_clk, with the wire to the logic's phase sampler. The whole prescaler gave the same free-running
 * period to six digits at tt and code 13, and took 37% longer.
 xdivider   vdd 0 osc_clk divider_in_n divider_in_d saulock_prescaler_input
+cwire_osc  osc_clk 0 5f
 cload      clk_out 0 50f
 
 rsrc  carrier rf_in 300

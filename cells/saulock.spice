@@ -23,7 +23,7 @@ xrf_divider vdd vss rf_on rf_clk vdd vss rf_half logic_clk saulock_prescaler
 * oscillator count
 xosc_divider vdd vss en_on osc_clk win clr q1 q2 saulock_prescaler
 
-xlogic vdd vss logic_clk en por_n q1 q2 code4 code3 code2 code1 code0
+xlogic vdd vss logic_clk en por_n q1 q2 osc_clk code4 code3 code2 code1 code0
 + inj_en rf_en win clr cal_done saulock_logic
 
 * wire estimates
@@ -33,4 +33,5 @@ Cw_por_n por_n vss 5f
 Cw_logic_clk logic_clk vss 5f
 Cw_q1 q1 vss 5f
 Cw_q2 q2 vss 5f
+Cw_osc_logic osc_clk vss 5f
 .ends saulock

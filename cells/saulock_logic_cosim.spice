@@ -2,7 +2,7 @@
 * saulock_logic_cosim.spice  calibration logic as RTL under Icarus
 * ----------------------------------------------------------------------
 
-.subckt saulock_logic vdd vss clk en por_n q1 q2 code4 code3 code2 code1 code0 inj_en rf_en win clr cal_done
+.subckt saulock_logic vdd vss clk en por_n q1 q2 osc code4 code3 code2 code1 code0 inj_en rf_en win clr cal_done
 
 * ----------------------------------------------------------------------
 * Input bridges
@@ -10,8 +10,8 @@
 
 * The bridges switch at vdd/2 with no band, because a level inside a band
 * reads as x and 0-x-1 gives the RTL two rising edges.
-ain [%vd(clk vss) %vd(en vss) %vd(por_n vss) %vd(q1 vss) %vd(q2 vss)]
-+   [clk_d en_d por_n_d q1_d q2_d] saulock_logic_in
+ain [%vd(clk vss) %vd(en vss) %vd(por_n vss) %vd(q1 vss) %vd(q2 vss) %vd(osc vss)]
++   [clk_d en_d por_n_d q1_d q2_d osc_d] saulock_logic_in
 .model saulock_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * ----------------------------------------------------------------------
@@ -19,7 +19,7 @@ ain [%vd(clk vss) %vd(en vss) %vd(por_n vss) %vd(q1 vss) %vd(q2 vss)]
 * ----------------------------------------------------------------------
 
 * Built by: iverilog -g2012 -o build/logic/saulock_sar.vvp rtl/saulock_sar_cosim.sv rtl/saulock_sar.sv
-acore [clk_d en_d por_n_d q1_d q2_d]
+acore [clk_d en_d por_n_d q1_d q2_d osc_d]
 +     [code4_d code3_d code2_d code1_d code0_d inj_en_d rf_en_d win_d clr_d cal_done_d] saulock_logic_rtl
 .model saulock_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/saulock_sar.vvp"] delay=10p
 

@@ -51,7 +51,8 @@ module saulock_model (
 
   real   start_ns      = 0.0;     // first tank cycle after enable rises
   real   leak_mv       = 0.0;     // peak of the tank's own signal at rf_in
-  real   threshold_mv  = 0.0;     // least peak the carrier slicer squares
+  real   onset_mv      = 0.0;     // least peak that gives the carrier slicer an edge
+  real   threshold_mv  = 0.0;     // least peak the carrier slicer squares every cycle
   real   slicer_ns     = 0.0;     // carrier slicer's start after its enable
   bit    loaded        = 1'b0;
 
@@ -85,13 +86,13 @@ module saulock_model (
     real    value;
     bit     seen_code [0:31];
     bit     twice;
-    bit     seen_corner, seen_lock_pct, seen_lock_mv, seen_start, seen_leak, seen_threshold, seen_slicer;
+    bit     seen_corner, seen_lock_pct, seen_lock_mv, seen_start, seen_leak, seen_onset, seen_threshold, seen_slicer;
 
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "saulock_model: cannot read the parameter file %s", file);
 
     for (bank = 0; bank < 32; bank = bank + 1) seen_code[bank] = 1'b0;
-    {seen_corner, seen_lock_pct, seen_lock_mv, seen_start, seen_leak, seen_threshold, seen_slicer} = '0;
+    {seen_corner, seen_lock_pct, seen_lock_mv, seen_start, seen_leak, seen_onset, seen_threshold, seen_slicer} = '0;
     line_no = 0;
 
     while ($fgets(line, fd) > 0) begin
@@ -130,6 +131,8 @@ module saulock_model (
           twice = seen_start;     seen_start     = 1'b1; start_ns     = value;
         end else if (name == "leak_mv") begin
           twice = seen_leak;      seen_leak      = 1'b1; leak_mv      = value;
+        end else if (name == "onset_mv") begin
+          twice = seen_onset;     seen_onset     = 1'b1; onset_mv     = value;
         end else if (name == "threshold_mv") begin
           twice = seen_threshold; seen_threshold = 1'b1; threshold_mv = value;
         end else if (name == "slicer_ns") begin
@@ -149,12 +152,14 @@ module saulock_model (
     if (!seen_lock_mv)   missing = {missing, " lock_mv"};
     if (!seen_start)     missing = {missing, " start_ns"};
     if (!seen_leak)      missing = {missing, " leak_mv"};
+    if (!seen_onset)     missing = {missing, " onset_mv"};
     if (!seen_threshold) missing = {missing, " threshold_mv"};
     if (!seen_slicer)    missing = {missing, " slicer_ns"};
     for (bank = 0; bank < 32; bank = bank + 1)
       if (!seen_code[bank]) missing = {missing, $sformatf(" free_hz %0d", bank)};
     if (missing != "") $fatal(1, "saulock_model: %s lacks%s", file, missing);
     if (lock_mv <= 0.0) $fatal(1, "saulock_model: %s: lock_mv must be positive", file);
+    if (onset_mv > threshold_mv) $fatal(1, "saulock_model: %s: onset_mv above threshold_mv", file);
 
     span_on = 1'b0;
     loaded  = 1'b1;
@@ -347,21 +352,40 @@ module saulock_model (
     end
   end
 
-  // It squares the carrier when the carrier's peak is above both the
-  // leak and the threshold, else the tank's own leak when that is above
-  // the threshold, else nothing.
-  logic sliced;
+  // It squares the carrier when the carrier's peak is above the leak,
+  // else the tank's own leak. A peak at or above the threshold gives an
+  // edge every cycle, one at or below the onset none, and one between
+  // them a share of the cycles that grows linearly from the onset to the
+  // threshold, spread evenly.
+  logic source_sq;
+  real  source_mv;
+  real  share;
+  real  credit = 0.0;
+  logic sliced = 1'b0;
 
   always @* begin
-    if (!slicer_on)
-      sliced = 1'b0;
-    else if (carrier_on && carrier_mv > leak_mv && carrier_mv > threshold_mv)
-      sliced = carrier_sq;
-    else if (running && leak_mv > threshold_mv)
-      sliced = clk_out;
-    else
-      sliced = 1'b0;
+    if (carrier_on && carrier_mv > leak_mv) begin
+      source_sq = carrier_sq;
+      source_mv = carrier_mv;
+    end else begin
+      source_sq = running & clk_out;
+      source_mv = running ? leak_mv : 0.0;
+    end
+    if (source_mv >= threshold_mv)  share = 1.0;
+    else if (source_mv <= onset_mv) share = 0.0;
+    else                            share = (source_mv - onset_mv) / (threshold_mv - onset_mv);
   end
+
+  always @(source_sq or slicer_on)
+    if (!slicer_on || !source_sq) begin
+      sliced = 1'b0;
+    end else begin
+      credit = credit + share;
+      if (credit >= 1.0) begin
+        credit = credit - 1.0;
+        sliced = 1'b1;
+      end
+    end
 
   // two toggle stages on falling edges, held clear while the slicer is off
   logic carrier_q1 = 1'b0;
@@ -411,6 +435,7 @@ module saulock_model (
     .por_n    (por_n),
     .q1       (osc_q1),
     .q2       (osc_q2),
+    .osc      (clk_out),
     .code     (code),
     .inj_en   (inj_en),
     .rf_en    (rf_en),

@@ -10,6 +10,7 @@ module saulock_sar (
   input  logic       por_n,
   input  logic       q1,
   input  logic       q2,
+  input  logic       osc,
   output logic [4:0] code,
   output logic       inj_en,
   output logic       rf_en,
@@ -25,12 +26,15 @@ module saulock_sar (
   localparam logic [5:0] StartClocks  = 6'd16;
   localparam logic [5:0] LongWindow   = 6'd32;
   localparam logic [5:0] ShortWindow  = 6'd8;
+  localparam logic [5:0] LockOpen     = 6'd10;   // 8 clocks of injection first
   localparam logic [3:0] LastCheck    = 4'd15;   // 16 short windows
   localparam logic [3:0] LastRepeat   = 4'd4;    // first step run at most 5 times
 
   localparam logic [7:0] CountCentre  = 8'd128;
   localparam logic [7:0] CountRunning = 8'd24;
   localparam logic [7:0] CountFirst   = 8'd96;
+  localparam logic [7:0] CountSlow    = 8'd127;
+  localparam logic [7:0] CountFast    = 8'd129;
   localparam logic [8:0] CarrierGap   = 9'd10;
 
   localparam logic [4:0] FirstTrial   = 5'b10000;
@@ -71,10 +75,26 @@ module saulock_sar (
   assign count = {periods, q2, q1};
 
   // ----------------------------------------------------------------------
+  // Tank phase at the clock's edges
+  // ----------------------------------------------------------------------
+
+  // The clock's edges fall on carrier edges, missed ones or not, so a
+  // locked tank shows the same phase at each of them: osc (the tank's
+  // square wave) and q1 (its count parity) each sample the same value.
+  // A slip, or a tank that only matches the clock's average rate, moves
+  // both. Each is sampled through two flops, and a tank phase inside one
+  // sampler's aperture can only flip that one, since q1 switches a
+  // prescaler delay after osc.
+  logic [1:0] osc_sample;
+  logic [1:0] parity_sample;
+  logic       osc_moved;
+  logic       parity_moved;
+
+  // ----------------------------------------------------------------------
   // Sequencer
   // ----------------------------------------------------------------------
 
-  typedef enum logic [1:0] {Start, Check, Search, Done} state_t;
+  typedef enum logic [2:0] {Start, Check, Search, Lock, Done} state_t;
 
   state_t     state;
   logic [5:0] phase;
@@ -83,38 +103,74 @@ module saulock_sar (
   logic       again;
   logic       retry;
   logic       absent;
+  logic       lost;
+  logic       locked;
+  logic       discard;
   logic       restart;
   logic [5:0] reference;
+  logic [5:0] open;
   logic [5:0] close;
 
   // Window events, by the phase that the clk edge ends
   //   1           clr low
-  //   2           win high
+  //   open        win high, at 2, or after 8 clocks of injection in Lock
   //   close       win low, after exactly the window length
   //   close + 2   count read, trial bit kept or dropped
   //   close + 3   clr high, next trial bit, phase back to 0
-  assign close = (state == Check) ? ShortWindow + 6'd2 : LongWindow + 6'd2;
+  assign open  = (state == Lock) ? LockOpen : 6'd2;
+  assign close = open + ((state == Check) ? ShortWindow : LongWindow);
 
   // Short windows repeat until the oscillator is seen running, and the
   // first step repeats while its count is too low for any code.
   assign retry = (state == Check)
                ? (count < CountRunning) && (tries != LastCheck)
-               : (trial == FirstTrial) && (count < CountFirst) && (tries != LastRepeat);
+               : (state == Search) && (trial == FirstTrial) && (count < CountFirst) && (tries != LastRepeat);
+
+  // The logic's clock stops with the carrier, while the oscillator's
+  // count runs on and saturates. A count above any code's, 64 in a check
+  // window and 192 in a long one, marks a window that the carrier's loss
+  // left open, and the same window is counted again.
+  assign lost = (state == Check) ? (count[7:6] != 2'b00) : (count[7:6] == 2'b11);
+
+  // Locked, the tank runs exactly 128 cycles in the window and holds its
+  // phase at the clock's edges. One count more or less is accepted,
+  // because win's rise and fall reach the oscillator's gate with
+  // different delays.
+  assign locked = (count >= CountSlow) && (count <= CountFast) && !(osc_moved && parity_moved);
 
   // Carrier test. The check windows run at code 0 and the first step at
   // code 16, some 13% lower. Against a real carrier the first step reads
   // at least 14 below four times the last check count. A clock squared
   // from the tank's own leak at rf_in counts the tank against itself, the
-  // two agree within 5, and the search starts again. A check count of 63
-  // or more, the tank at twice the clock, can only come from a carrier.
-  assign absent = (state == Search) && (trial == FirstTrial) && !retry && (reference != 6'h3f)
+  // two agree within 5, and the search starts again. A check count of 63,
+  // the tank at twice the clock, can only come from a carrier.
+  assign absent = (state == Search) && (trial == FirstTrial) && !retry && !lost && (reference != 6'h3f)
                && ({1'b0, count} + CarrierGap > {1'b0, reference, 2'b00});
 
   // Written at every check window's read before the search can use it,
   // so it needs no reset.
   always_ff @(posedge clk)
-    if (state == Check && phase == close + 6'd2)
-      reference <= (count[7:6] != 2'b00) ? 6'h3f : count[5:0];
+    if (state == Check && phase == close + 6'd2 && !lost)
+      reference <= count[5:0];
+
+  // Compared in the lock window from four clocks after win rises, when q1
+  // toggles, to its end; cleared at win's rise.
+  always_ff @(posedge clk) begin
+    osc_sample    <= {osc_sample[0], osc};
+    parity_sample <= {parity_sample[0], q1};
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      osc_moved    <= 1'b0;
+      parity_moved <= 1'b0;
+    end else if (phase == open) begin
+      osc_moved    <= 1'b0;
+      parity_moved <= 1'b0;
+    end else if (state == Lock && win && phase > open + 6'd4) begin
+      if (osc_sample[1] != osc_sample[0])       osc_moved    <= 1'b1;
+      if (parity_sample[1] != parity_sample[0]) parity_moved <= 1'b1;
+    end
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -123,6 +179,7 @@ module saulock_sar (
       trial    <= FirstTrial;
       tries    <= '0;
       again    <= 1'b0;
+      discard  <= 1'b0;
       restart  <= 1'b0;
       code     <= '0;
       win      <= 1'b0;
@@ -142,19 +199,20 @@ module saulock_sar (
           end
         end
 
-        // windows, short in Check and long in Search
-        Check, Search: begin
+        // windows, short in Check, long in Search and Lock
+        Check, Search, Lock: begin
           phase <= phase + 6'd1;
 
           if (phase == 6'd1)   clr <= 1'b0;
-          if (phase == 6'd2)   win <= 1'b1;
+          if (phase == open)   win <= 1'b1;
           if (phase == close)  win <= 1'b0;
 
           // read
           if (phase == close + 6'd2) begin
-            again   <= retry;
-            restart <= absent;
-            if (state == Search && !retry && !absent && count < CountCentre)
+            discard <= lost;
+            again   <= retry && !lost;
+            restart <= !lost && (absent || (state == Lock && !locked));
+            if (state == Search && !retry && !absent && !lost && count < CountCentre)
               code <= code & ~trial;
           end
 
@@ -162,21 +220,27 @@ module saulock_sar (
           if (phase == close + 6'd3) begin
             phase <= '0;
             clr   <= 1'b1;
-            if (again) begin
+            if (discard) begin
+              // same window again
+            end else if (again) begin
               tries <= tries + 4'd1;
             end else if (restart) begin
-              state <= Check;
-              tries <= '0;
-              code  <= '0;
+              state  <= Check;
+              tries  <= '0;
+              trial  <= FirstTrial;
+              code   <= '0;
+              inj_en <= 1'b0;
             end else if (state == Check) begin
               state <= Search;
               tries <= '0;
               code  <= FirstTrial;
-            end else if (trial[0]) begin
+            end else if (state == Lock) begin
               state    <= Done;
-              inj_en   <= 1'b1;
               cal_done <= 1'b1;
               rf_en    <= 1'b0;
+            end else if (trial[0]) begin
+              state  <= Lock;
+              inj_en <= 1'b1;
             end else begin
               trial <= trial >> 1;
               code  <= code | (trial >> 1);
@@ -184,8 +248,9 @@ module saulock_sar (
           end
         end
 
-        // Calibrated: the clock stops on this state's first edge, so
-        // nothing may change here.
+        // Locked: the clock stops on this state's first edge, so nothing
+        // may change here. A lock window that reads a slip sends the
+        // logic back to the check windows with injection off instead.
         default: ;
 
       endcase

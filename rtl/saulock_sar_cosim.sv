@@ -5,16 +5,17 @@
 `timescale 1ns / 1ps
 
 module saulock_sar_cosim (
-  input  logic [4:0] in,
+  input  logic [5:0] in,
   output logic [9:0] out
 );
 
   // d_cosim maps the first node of its list to the top bit
-  wire clk   = in[4];
-  wire en    = in[3];
-  wire por_n = in[2];
-  wire q1    = in[1];
-  wire q2    = in[0];
+  wire clk   = in[5];
+  wire en    = in[4];
+  wire por_n = in[3];
+  wire q1    = in[2];
+  wire q2    = in[1];
+  wire osc   = in[0];
 
   logic [4:0] code;
   logic       inj_en, rf_en, win, clr, cal_done;
@@ -39,6 +40,7 @@ module saulock_sar_cosim (
     .por_n    (power_on_high | por_n),
     .q1       (q1),
     .q2       (q2),
+    .osc      (osc),
     .code     (code),
     .inj_en   (inj_en),
     .rf_en    (rf_en),

@@ -11,7 +11,7 @@ set output  [expr {[llength $argv] > 1 ? [lindex $argv 1] : "cells/saulock_logic
 set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # subcircuit ports, and the module port bit behind each output
-set inputs  {clk en por_n q1 q2}
+set inputs  {clk en por_n q1 q2 osc}
 set outputs {
     code4    code[4]
     code3    code[3]

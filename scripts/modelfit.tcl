@@ -2,7 +2,10 @@
 # modelfit.tcl  code table fit and parameter files of the model
 # ----------------------------------------------------------------------
 
-namespace eval modelfit {}
+namespace eval modelfit {
+    # scalar terms of a parameter file, in the order written
+    variable names {lock_pct lock_mv start_ns leak_mv onset_mv threshold_mv slicer_ns}
+}
 
 # ----------------------------------------------------------------------
 # Code table
@@ -122,9 +125,9 @@ proc modelfit::nearest {table target} {
 # ----------------------------------------------------------------------
 
 # Writes a parameter file of the model: the table and a dict of the
-# scalar terms, in the order of names.
+# scalar terms, in the order of modelfit::names.
 proc modelfit::write {path heading corner table terms} {
-    set names {lock_pct lock_mv start_ns leak_mv threshold_mv slicer_ns}
+    variable names
     set channel [open $path w]
     foreach line $heading {
         puts $channel "# $line"
@@ -170,7 +173,7 @@ proc modelfit::read {path} {
             dict set free $code $value
         } elseif {[lindex $words 0] eq "corner" && [llength $words] == 2} {
             set corner [lindex $words 1]
-        } elseif {[llength $words] == 2 && [lindex $words 0] in {lock_pct lock_mv start_ns leak_mv threshold_mv slicer_ns}} {
+        } elseif {[llength $words] == 2 && [lindex $words 0] in $modelfit::names} {
             if {![string is double -strict [lindex $words 1]]} {
                 error "$path line $number: '[lindex $words 1]' is not a number"
             }
@@ -186,7 +189,7 @@ proc modelfit::read {path} {
         }
         lappend table [dict get $free $code]
     }
-    foreach name {lock_pct lock_mv start_ns leak_mv threshold_mv slicer_ns} {
+    foreach name $modelfit::names {
         if {![dict exists $terms $name]} {
             error "$path holds no $name"
         }

@@ -14,14 +14,16 @@ if {![string is double -strict $carrier_start] || $carrier_start < 0} {
     error "carrier start '$carrier_start' is not a time"
 }
 
-# columns: clk_out, carrier source, en, supply current, tank, window
-set waves [lockmeas::read_wrdata [file join $folder wakeup.txt] 6]
+# columns: clk_out, carrier source, en, supply current, tank, window,
+# cal_done
+set waves [lockmeas::read_wrdata [file join $folder wakeup.txt] 7]
 lassign [dict get $waves 0] times clock
 lassign [dict get $waves 1] - carrier
 lassign [dict get $waves 2] - enable
 lassign [dict get $waves 3] - supply
 lassign [dict get $waves 4] - tank
 lassign [dict get $waves 5] - window
+lassign [dict get $waves 6] - done
 
 # A run with a second wake-up is judged from the last rise of en, and a
 # late carrier from its start, with the hold window moved on by as much.
@@ -71,6 +73,20 @@ if {$locked_at eq ""} {
 }
 puts [format "active_ma = %.6g" [expr {1e3 * $charge_hold / $hold_length}]]
 
+# cal_done from the wake-up's start, and its level at the end
+set done_rises {}
+foreach edge [lockmeas::crossings $times $done [expr {$vdd / 2}] rise] {
+    if {$edge > $start_time} {
+        lappend done_rises $edge
+    }
+}
+if {[llength $done_rises] == 0} {
+    puts "cal_done_ns = nan"
+} else {
+    puts [format "cal_done_ns = %.6g" [expr {1e9 * ([lindex $done_rises 0] - $start_time)}]]
+}
+puts "cal_done_end = [expr {[lindex $done end] > $vdd / 2}]"
+
 # tank start-up beside the first window
 set window_edges {}
 foreach edge [lockmeas::crossings $times $window [expr {$vdd / 2}] rise] {
@@ -78,10 +94,14 @@ foreach edge [lockmeas::crossings $times $window [expr {$vdd / 2}] rise] {
         lappend window_edges $edge
     }
 }
+# A carrier too weak for the carrier slicer never clocks the logic, and
+# no window opens.
 if {[llength $window_edges] == 0} {
-    error "the first window never opens"
+    puts "first_window_ns = nan"
+    puts "tank_90pct_ns = nan"
+} else {
+    set window_open [lindex $window_edges 0]
+    set tank_ready [lockmeas::settled $times $tank [expr {$window_open + 50e-9}] [expr {$window_open + 150e-9}] 0.9 $enable_time]
+    puts [format "first_window_ns = %.6g" [expr {1e9 * ($window_open - $enable_time)}]]
+    puts [format "tank_90pct_ns = %.6g" [expr {1e9 * ($tank_ready - $enable_time)}]]
 }
-set window_open [lindex $window_edges 0]
-set tank_ready [lockmeas::settled $times $tank [expr {$window_open + 50e-9}] [expr {$window_open + 150e-9}] 0.9 $enable_time]
-puts [format "first_window_ns = %.6g" [expr {1e9 * ($window_open - $enable_time)}]]
-puts [format "tank_90pct_ns = %.6g" [expr {1e9 * ($tank_ready - $enable_time)}]]

@@ -9,9 +9,10 @@ namespace eval wholerun {}
 
 # The whole circuit in the testbench of benches/saulock_testbench.spice,
 # with en rising at 20 ns, or driven by the lines of enable, and the
-# carrier of fin and vin starting at start seconds. The lines of body
-# follow: analysis, saves and control.
-proc wholerun::deck {title fin vin start body {enable {}}} {
+# carrier of fin and vin starting at start seconds, or the lines of
+# carrier in place of the testbench's sine source between carrier and
+# ground. The lines of body follow: analysis, saves and control.
+proc wholerun::deck {title fin vin start body {enable {}} {carrier {}}} {
     if {[llength $enable] == 0} {
         set enable [list "ven en_drive 0 pwl(0 0 20n 0 20.1n {vdd})"]
     }
@@ -23,12 +24,17 @@ proc wholerun::deck {title fin vin start body {enable {}}} {
         ".include \"$netlist\""]
 
     # the core's schematic only where the sign-off netlist lacks the core
-    set files {cells/saulock_bias.spice cells/saulock.spice benches/saulock_inductor.spice benches/saulock_testbench.spice}
+    set files {cells/saulock_bias.spice cells/saulock.spice benches/saulock_inductor.spice}
     if {![corerun::core_in $netlist]} {
         lappend files cells/saulock_core.spice
     }
     foreach file $files {
         lappend lines ".include \"$root/$file\""
+    }
+    if {[llength $carrier] == 0} {
+        lappend lines ".include \"$root/benches/saulock_testbench.spice\""
+    } else {
+        lappend lines ".include \"[testbench $folder $carrier]\""
     }
 
     # after the testbench, whose defaults they replace
@@ -38,46 +44,86 @@ proc wholerun::deck {title fin vin start body {enable {}}} {
     return [join [concat $lines $body] \n]
 }
 
+# A copy of benches/saulock_testbench.spice in folder with the lines of
+# carrier in place of its sine source, and its path.
+proc wholerun::testbench {folder carrier} {
+    set channel [open [file join $corerun::root benches saulock_testbench.spice] r]
+    set text [read $channel]
+    close $channel
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^vsrc\s+carrier\s+0\s} $line]} {
+            incr found
+            lappend lines {*}$carrier
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$found != 1} {
+        error "benches/saulock_testbench.spice holds $found carrier sources, expected one"
+    }
+    set path [file join $folder saulock_testbench_carrier.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# A carrier of fin and vin from time 0 that stops at the first zero
+# crossing at or after stop seconds, as testbench lines.
+proc wholerun::stopping_carrier {fin vin stop} {
+    set end [expr {ceil($stop * $fin) / $fin}]
+    return [list [format "bsrc carrier 0 v=%.6g*sin(6.283185307179586*%.9g*time)*u(%.9e-time)" $vin $fin $end]]
+}
+
 # One wake-up through the hold window, which starts 1.5 us after en, or
 # as much later as the carrier starts or the time from, and lasts 300 ns.
-# enable replaces the testbench's en drive (see deck). Prints the figures
-# of scripts/wakeup_post.tcl, cal_done_ns and the window table, and
+# enable and carrier replace the testbench's en drive and carrier (see
+# deck). Prints the figures
+# of scripts/wakeup_post.tcl, false_lock and the window table, and
 # returns {final code, wakeup_ns}.
-proc wholerun::wakeup {fin vin start {enable {}} {from 0.0}} {
+proc wholerun::wakeup {fin vin start {enable {}} {from 0.0} {carrier {}}} {
     set root $corerun::root
     set folder [corerun::setting SIGNOFF_DIR .]
     set vdd [corerun::setting SIGNOFF_VDD 1.8]
     set begin [expr {max($start, $from)}]
     set stop [format %.6e [expr {1.8e-6 + $begin}]]
-    set half [expr {$vdd / 2}]
     set nets [window_nets]
-    set waves "v(clk_out) v(carrier) v(en) i(vdd) v(ind_p,ind_n) v(xdut.win)"
+    set waves "v(clk_out) v(carrier) v(en) i(vdd) v(ind_p,ind_n) v(xdut.win) v(cal_done)"
     set body [list ".tran 10p $stop" ".option method=gear" \
         ".save v(clk_out) v(carrier) v(en) i(vdd) v(ind_p) v(ind_n) v(cal_done) $nets" \
-        ".meas tran cal_done_time when v(cal_done)=$half rise=1" \
         ".control" "run" \
         "wrdata wakeup.txt $waves" \
         "wrdata calibration.txt $nets" \
         "quit" ".endc" ".end"]
     set title "saulock wake-up at $fin Hz, $vin V, carrier from $start s"
-    set values [corerun::simulate whole [deck $title $fin $vin $start $body $enable]]
+    corerun::simulate whole [deck $title $fin $vin $start $body $enable $carrier]
 
-    # lock, slips, duty, current and energy
+    # lock, slips, duty, current, energy and cal_done
     set failed [catch {exec tclsh [file join $root scripts wakeup_post.tcl] $begin} output]
     puts $output
     if {$failed} {
         error "wakeup_post.tcl failed"
     }
-    if {![regexp -line {^wakeup_ns = (\S+)$} $output -> wakeup]} {
-        error "wakeup_post.tcl printed no wakeup_ns"
+    foreach name {wakeup_ns cal_done_ns cal_done_end} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> figure($name)]} {
+            error "wakeup_post.tcl printed no $name"
+        }
     }
 
+    # cal_done high at the end without a clean lock in the hold window
+    if {![regexp -line {^lock_error_pct = (\S+)$} $output -> error_pct] || ![regexp -line {^slips = (\d+)$} $output -> slips]} {
+        error "wakeup_post.tcl printed no lock error or slips"
+    }
+    set clean [expr {$figure(wakeup_ns) ne "nan" && $slips == 0 && [string is double -strict $error_pct]
+                     && $error_pct ne "nan" && abs($error_pct) <= 0.1}]
+    puts "false_lock = [expr {$figure(cal_done_end) && !$clean}]"
+
     # the search and its code
-    set done [corerun::value $values cal_done_time "whole-circuit run"]
-    puts [format "cal_done_ns = %.6g" [expr {1e9 * $done}]]
-    set code [report [file join $folder calibration.txt] $vdd]
+    set code [report [file join $folder calibration.txt] $vdd 1]
     puts "final_code = $code"
-    return [list $code $wakeup]
+    return [list $code $figure(wakeup_ns)]
 }
 
 # The nets that windows reads, in its order, for .save and wrdata.
@@ -89,8 +135,10 @@ proc wholerun::window_nets {} {
 # from a wrdata file of window_nets, and the code at the end of the file.
 # Returns {final windows}, where windows holds {open close code edges}
 # for each window, in seconds. The prescaler's window gate decides at
-# the slicer's rising edge, so rising edges are counted.
-proc wholerun::windows {path vdd} {
+# the slicer's rising edge, so rising edges are counted. With open_end
+# set, the last window may still be open at the end of the file, with
+# close "" and its edges counted to the end.
+proc wholerun::windows {path vdd {open_end 0}} {
     set waves [lockmeas::read_wrdata $path 7]
     lassign [dict get $waves 0] times clock
     lassign [dict get $waves 1] - window
@@ -113,13 +161,15 @@ proc wholerun::windows {path vdd} {
     }}
 
     set found {}
+    set last [llength $opens]
     foreach open $opens close $closes {
-        if {$close eq ""} {
+        incr last -1
+        if {$close eq "" && !($open_end && $last == 0)} {
             error "$path: a window opened at $open never closed"
         }
         set edges 0
         foreach rise $rises {
-            if {$rise > $open && $rise <= $close} {
+            if {$rise > $open && ($close eq "" || $rise <= $close)} {
                 incr edges
             }
         }
@@ -130,12 +180,16 @@ proc wholerun::windows {path vdd} {
 
 # Prints the windows of wholerun::windows, one line each, and returns the
 # final code.
-proc wholerun::report {path vdd} {
-    lassign [windows $path $vdd] final found
+proc wholerun::report {path vdd {open_end 0}} {
+    lassign [windows $path $vdd $open_end] final found
     foreach window $found {
         lassign $window open close code edges
-        puts [format "window %.1f to %.1f ns: code %2d, %d slicer edges" [expr {1e9 * $open}] [expr {1e9 * $close}] \
-            $code $edges]
+        if {$close eq ""} {
+            puts [format "window %.1f ns to the end: code %2d, %d slicer edges" [expr {1e9 * $open}] $code $edges]
+        } else {
+            puts [format "window %.1f to %.1f ns: code %2d, %d slicer edges" [expr {1e9 * $open}] [expr {1e9 * $close}] \
+                $code $edges]
+        }
     }
     return $final
 }

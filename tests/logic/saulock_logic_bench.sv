@@ -135,6 +135,7 @@ module saulock_logic_bench;
   logic       keep_read  = 1'b0;
   integer     reference  = 0;
   bit         absent;
+  bit         lost;
 
   always @(posedge clk) begin
     if (trial_read != 0 && ((code & trial_read) != 0) !== keep_read) begin
@@ -142,7 +143,7 @@ module saulock_logic_bench;
       $display("  bit %b kept %b after %0d edges at %0t", trial_read, code & trial_read, edges, $time);
     end
     trial_read = '0;
-    if ((model.sar.state == model.sar.Check || model.sar.state == model.sar.Search)
+    if ((model.sar.state == model.sar.Check || model.sar.state == model.sar.Search || model.sar.state == model.sar.Lock)
         && model.sar.phase == model.sar.close + 6'd2) begin
       reads = reads + 1;
       if (model.sar.count !== expected_count(edges)) begin
@@ -154,10 +155,11 @@ module saulock_logic_bench;
           closest_read[side]   = model.sar.count;
           closest_wanted[side] = expected_count(edges);
         end
-      if (model.sar.state == model.sar.Check)
-        reference = (expected_count(edges) > 63) ? 63 : expected_count(edges);
+      lost = expected_count(edges) >= ((model.sar.state == model.sar.Check) ? 64 : 192);
+      if (model.sar.state == model.sar.Check && !lost)
+        reference = expected_count(edges);
       absent = model.sar.trial == 5'b10000 && reference != 63 && expected_count(edges) + 10 > 4 * reference;
-      if (model.sar.state == model.sar.Search && !model.sar.retry && !absent) begin
+      if (model.sar.state == model.sar.Search && !model.sar.retry && !absent && !lost) begin
         trial_read = model.sar.trial;
         keep_read  = expected_count(edges) >= 128;
       end
@@ -172,6 +174,49 @@ module saulock_logic_bench;
   always @(posedge clk or negedge en or negedge por_n)
     if (checking && (^{code, inj_en, rf_en, win, clr, cal_done}) === 1'bx)
       unknowns = unknowns + 1;
+
+  // ----------------------------------------------------------------------
+  // Lock after cal_done
+  // ----------------------------------------------------------------------
+
+  // cal_done rising while no carrier reaches rf_in, in this wake-up
+  integer done_without = 0;
+
+  always @(posedge cal_done)
+    if (!model.carrier_on) done_without = done_without + 1;
+
+  // After cal_done, carrier and tank rising edges over 500 ns, from 50 ns
+  // on. A locked tank gains or loses at most the one edge that the
+  // interval's ends can split; drift holds the difference, and is 0 when
+  // cal_done never rose or the carrier was off for part of the interval.
+  integer  drift = 0;
+  bit      drift_read = 1'b0;
+  integer  tank_rises = 0;
+  integer  carrier_rises = 0;
+
+  always @(posedge clk_out)          tank_rises    = tank_rises + 1;
+  always @(posedge model.carrier_sq) carrier_rises = carrier_rises + 1;
+
+  task automatic read_drift();
+    integer tank_from, carrier_from;
+    bit     steady;
+    drift      = 0;
+    drift_read = 1'b0;
+    if (cal_done !== 1'b1) return;
+    #50;
+    tank_from    = tank_rises;
+    carrier_from = carrier_rises;
+    steady       = model.carrier_on;
+    fork
+      #500;
+      @(negedge model.carrier_on) steady = 1'b0;
+    join_any
+    disable fork;
+    if (steady && model.carrier_on) begin
+      drift      = (tank_rises - tank_from) - (carrier_rises - carrier_from);
+      drift_read = 1'b1;
+    end
+  endtask
 
   // ----------------------------------------------------------------------
   // Reporting
@@ -201,6 +246,10 @@ module saulock_logic_bench;
   // the outputs, and the count and bit errors of this wake-up if any
   function automatic string outputs();
     outputs = $sformatf("code %0d, cal_done %b, inj_en %b, rf_en %b", code, cal_done, inj_en, rf_en);
+    if (drift_read && drift != 0)
+      outputs = {outputs, $sformatf(", drift %0d edges in 500 ns", drift)};
+    if (done_without != 0)
+      outputs = {outputs, ", cal_done rose with no carrier"};
     if (count_errors != errors_before)
       outputs = {outputs, $sformatf(", %0d count or bit errors", count_errors - errors_before)};
   endfunction
@@ -220,14 +269,17 @@ module saulock_logic_bench;
   // and makes the drop.
   typedef enum {Enable, Power} pin_t;
 
+  // When back is not negative, a carrier that left returns back ns
+  // after en.
   task automatic wake(input real arrive, input real leave, input real drop, input real gap, input real limit,
-                      input pin_t pin = Enable);
+                      input pin_t pin = Enable, input real back = -1.0);
     realtime start;
 
     en    = 1'b0;
     por_n = (pin == Power) ? 1'b0 : 1'b1;
     model.switch_carrier(1'b0);
     errors_before = count_errors;
+    done_without  = 0;
     #200;
     if (pin == Power) begin
       en = 1'b1;
@@ -248,6 +300,10 @@ module saulock_logic_bench;
         if (leave >= 0.0) begin
           #(leave - arrive);
           model.switch_carrier(1'b0);
+          if (back >= 0.0) begin
+            #(back - leave);
+            model.switch_carrier(1'b1);
+          end
         end
       end
     join_none
@@ -267,15 +323,21 @@ module saulock_logic_bench;
       #(limit);
     join_any
     done_ns = (cal_done === 1'b1) ? $realtime - start : -1.0;
+    read_drift();
     #100;
     disable fork;
   endtask
 
+  // cal_done with the tank locked, and never while the carrier was away
+  function automatic bit locked();
+    return cal_done === 1'b1 && inj_en === 1'b1 && rf_en === 1'b0 && win === 1'b0 && clr === 1'b1
+        && done_without == 0 && (!drift_read || (drift >= -1 && drift <= 1));
+  endfunction
+
   function automatic bit calibrated(input integer wanted);
     integer chosen;
     chosen = code;
-    return cal_done === 1'b1 && inj_en === 1'b1 && rf_en === 1'b0 && win === 1'b0 && clr === 1'b1
-        && chosen >= wanted - 1 && chosen <= wanted + 1 && count_errors == errors_before;
+    return locked() && chosen >= wanted - 1 && chosen <= wanted + 1 && count_errors == errors_before;
   endfunction
 
   function automatic bit searching();
@@ -358,6 +420,51 @@ module saulock_logic_bench;
     check($sformatf("late carrier, %s table, %0.0f MHz", corner, carrier / 1e6), sweep_failed == 0,
           $sformatf("expected code %0d+-1 (as from en), cal_done 1, inj_en 1 at each arrival; %0d of %0d, done %0.0f ns after arrival at most%s",
                     reference_code, cases - sweep_failed, cases, latest, misses));
+  endtask
+
+  // The carrier leaves at every 20 ns from en to 1300 ns and returns
+  // 500 ns later, long enough for the oscillator's count to saturate in
+  // an open window. cal_done must not rise while it is away, and the
+  // wake-up must end within one code of the code from en.
+  task automatic lost_sweep(input string corner, input string file, input real carrier);
+    integer reference_code, cases;
+    real    leave;
+    string  misses;
+
+    scene(file, carrier, 150.0);
+    wake(0.0, -1.0, 0.0, 0.0, 4000.0);
+    reference_code = code;
+
+    sweep_failed = 0;
+    cases  = 0;
+    misses = "";
+    for (leave = 20.0; leave <= 1300.0; leave = leave + 20.0) begin
+      wake(0.0, leave, 0.0, 0.0, leave + 4000.0, Enable, leave + 500.0);
+      cases = cases + 1;
+      if (!calibrated(reference_code)) begin
+        sweep_failed = sweep_failed + 1;
+        misses = {misses, $sformatf(" %0.0f ns: %s;", leave, outputs())};
+      end
+    end
+    check($sformatf("carrier lost for 500 ns, %s table, %0.0f MHz", corner, carrier / 1e6), sweep_failed == 0,
+          $sformatf("expected code %0d+-1 (as from en), cal_done 1 only with the carrier, locked; %0d of %0d%s",
+                    reference_code, cases - sweep_failed, cases, misses));
+  endtask
+
+  // A tank whose every code runs beat slips a carrier cycle slower (sign
+  // -1) or faster (+1) than the carrier, with injection on, by Adler's
+  // beat at the table's lock term. The bank spans 25% from code 0 to 31,
+  // so that the search runs as usual and ends on code 0 or code 31.
+  task automatic beat_scene(input real beat, input integer sign);
+    real tank, lock;
+    integer step;
+    scene(tt_table, 915e6, 150.0);
+    lock = model.lock_pct / 100.0;
+    tank = 915e6;
+    for (step = 0; step < 50; step = step + 1)
+      tank = 915e6 + sign * $sqrt((beat * 915e6) ** 2 + (lock * tank) ** 2);
+    if (sign < 0) model.set_span(tank, tank / 1.25);
+    else          model.set_span(tank * 1.25, tank);
   endtask
 
   // en, or por_n with en high, falls for 50 ns at every 50 ns of the
@@ -549,7 +656,12 @@ module saulock_logic_bench;
     scene(tt_table, 902e6, 150.0); model.set_span(905e6, 723e6);   from_start("902 MHz, tank at 905 MHz at code 0");
     scene(tt_table, 915e6, 150.0); model.set_span(900e6, 719e6);   from_start("915 MHz, tank slow at 900 MHz at code 0");
     scene(tt_table, 915e6, 150.0); model.set_span(1200e6, 959e6);  from_start("915 MHz, tank fast at 1200 MHz at code 0");
-    scene(tt_table, 915e6, 150.0); model.set_span(2600e6, 2077e6); from_start("count saturates, tank at 2600 MHz at code 0");
+    // A tank of more than twice the carrier saturates every check count,
+    // which the logic takes for a lost carrier, and no code could lock.
+    scene(tt_table, 915e6, 150.0); model.set_span(2600e6, 2077e6);
+    wake(0.0, -1.0, 0.0, 0.0, 6000.0);
+    check("count saturates, tank at 2600 MHz at code 0", searching() && done_ns < 0.0,
+          $sformatf("expected cal_done 0, inj_en 0, the check windows counted again; %s", outputs()));
 
     // late oscillator start
     scene(tt_table, 915e6, 150.0); model.set_start(115.0); from_start("late start in first check window");
@@ -601,6 +713,58 @@ module saulock_logic_bench;
     else
       check("carrier lost at 600 ns", searching() && done_ns < 0.0,
             $sformatf("expected cal_done 0, inj_en 0 (no clock without the carrier); %s", outputs()));
+
+    // carrier lost and back during the search, the lock window included
+    lost_sweep("tt", tt_table, 902e6);
+    lost_sweep("tt", tt_table, 928e6);
+    lost_sweep("ss", ss_table, 902e6);
+    lost_sweep("ss", ss_table, 928e6);
+    lost_sweep("ff", ff_table, 902e6);
+    lost_sweep("ff", ff_table, 928e6);
+
+    // A gap of 30 ns in the first step's window leaves the count some 27
+    // high without saturating it, so the code may end off by more than
+    // one. The lock window then decides.
+    scene(tt_table, 902e6, 150.0);
+    wake(0.0, 250.0, 0.0, 0.0, 6000.0, Enable, 280.0);
+    check("carrier gap of 30 ns in the first step", locked() || (searching() && done_ns < 0.0),
+          $sformatf("expected cal_done only with the tank locked; %s, done at %0.0f ns", outputs(), done_ns));
+
+    // Carriers between the slicer's onset and its threshold, which the
+    // model's slicer squares on part of the cycles only. The logic's
+    // clock then misses edges, and cal_done may rise only with lock.
+    begin
+      real level;
+      model.load_params(tt_table);
+      level = model.onset_mv + 0.5 * (model.threshold_mv - model.onset_mv);
+      scene(tt_table, 915e6, level);
+      wake(0.0, -1.0, 0.0, 0.0, 6000.0);
+      check($sformatf("carrier of %0.1f mV, half its edges squared", level), locked() || (searching() && done_ns < 0.0),
+            $sformatf("expected cal_done only with the tank locked; %s, done at %0.0f ns", outputs(), done_ns));
+      level = model.onset_mv + 0.95 * (model.threshold_mv - model.onset_mv);
+      scene(tt_table, 915e6, level);
+      wake(0.0, -1.0, 0.0, 0.0, 6000.0);
+      check($sformatf("carrier of %0.1f mV, 95%% of its edges squared", level), locked() || (searching() && done_ns < 0.0),
+            $sformatf("expected cal_done only with the tank locked; %s, done at %0.0f ns", outputs(), done_ns));
+    end
+
+    // Tanks just outside the lock range: 2.5 slips in a lock window of
+    // 128 carrier cycles, slow and fast, must never pass it. A beat of
+    // one slip in 256 cycles passes a window that it happens not to slip
+    // in, about one in two, a stated limitation of a single window.
+    beat_scene(2.5 / 128.0, -1);
+    wake(0.0, -1.0, 0.0, 0.0, 6000.0);
+    check("tank slow by 2.5 slips a lock window", searching() && done_ns < 0.0,
+          $sformatf("expected cal_done 0, inj_en 0 (the search repeats); %s", outputs()));
+    beat_scene(2.5 / 128.0, 1);
+    wake(0.0, -1.0, 0.0, 0.0, 6000.0);
+    check("tank fast by 2.5 slips a lock window", searching() && done_ns < 0.0,
+          $sformatf("expected cal_done 0, inj_en 0 (the search repeats); %s", outputs()));
+    beat_scene(0.5 / 128.0, -1);
+    wake(0.0, -1.0, 0.0, 0.0, 6000.0);
+    check("tank slow by one slip in 256 cycles", cal_done === 1'b1 && drift_read && drift <= -1,
+          $sformatf("expected cal_done 1 with the tank slipping (a stated limitation); %s, done at %0.0f ns",
+                    outputs(), done_ns));
 
     // re-enable at any moment of the search
     enable_sweep(902e6);

@@ -44,12 +44,13 @@ harness::equal "nearest code, rising table" [modelfit::nearest {900e6 950e6 1000
 
 # a parameter file written and read back, and broken ones
 set path [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_modelfit_[pid].txt]
-set terms [dict create lock_pct 6.25 lock_mv 150 start_ns 45.5 leak_mv 7.3 threshold_mv 1.2 slicer_ns 18]
+set terms [dict create lock_pct 6.25 lock_mv 150 start_ns 45.5 leak_mv 7.3 onset_mv 0.9 threshold_mv 1.2 slicer_ns 18]
 modelfit::write $path {"heading"} tt $table $terms
 lassign [modelfit::read $path] corner back read_terms
 harness::equal "corner read back" $corner tt
 harness::near "code 31 read back" [lindex $back 31] [lindex $table 31] 1e3
 harness::near "start read back" [dict get $read_terms start_ns] 45.5 1e-9
+harness::near "onset read back" [dict get $read_terms onset_mv] 0.9 1e-9
 
 set channel [open $path a]
 puts $channel "lock_range 3"
