@@ -164,31 +164,38 @@ powerup: logic extracted
 	test "$$(cat $(BUILD)/powerup/tt.status $(BUILD)/powerup/ff.status | tr -d '\n')" = 00
 
 # The weakest carrier that calibrates and locks at 915 MHz, at each
-# corner: the wake-up testbench at falling carrier peaks until the first
-# that fails (lock error above 0.1%, a slip, or no lock at all). The
-# corners run side by side. Not part of CI; the results go to doc/.
-WEAK_LEVELS := 0.07 0.05 0.035 0.025 0.018 0.012 0.008 0.005
+# corner: the wake-up testbench at every carrier peak of WEAK_LEVELS,
+# each run judged alone (locked: lock error within 0.1% and no slip),
+# with cal_done at the end and the search's windows. Every level runs,
+# below a failure too, up to WEAK_JOBS at once. Not part of CI; the
+# results go to doc/.
+WEAK_LEVELS := 0.07 0.05 0.035 0.025 0.018 0.012
+WEAK_JOBS   ?= 8
 
 weakest: logic extracted
 	mkdir -p $(BUILD)/weakest
+	for corner in tt ss ff; do for vin in $(WEAK_LEVELS); do echo $$corner $$vin; done; done | \
+	    xargs -P $(WEAK_JOBS) -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) wakeup --corner $$0 --at fin=915e6 --at vin=$$1 \
+	        --out $(BUILD)/weakest/$$0-$$1 -j 1 > $(BUILD)/weakest/$$0-$$1.log 2>&1; true'
+	status=0; \
 	for corner in tt ss ff; do \
-	    ( for vin in $(WEAK_LEVELS); do \
-	          out=$(BUILD)/weakest/$$corner-$$vin; \
-	          $(SIGNOFF) sim $(CONFIG) wakeup --corner $$corner --at fin=915e6 --at vin=$$vin --out $$out -j 1 \
-	              > $$out.log 2>&1; \
-	          log=$$(ls $$out/spec/wakeup/*/command.log 2>/dev/null | head -1); \
-	          error=$$(sed -n 's/^lock_error_pct = //p' $$log 2>/dev/null); \
-	          slips=$$(sed -n 's/^slips = //p' $$log 2>/dev/null); \
-	          code=$$(sed -n 's/^final_code = //p' $$log 2>/dev/null); \
-	          if [ -n "$$error" ] && [ "$$slips" = 0 ] && awk "BEGIN { exit !($$error <= 0.1) }"; then \
-	              echo "$$corner $$vin V: locked, code $$code, lock error $$error %, slips $$slips"; \
-	          else \
-	              echo "$$corner $$vin V: failed, code $${code:-none}, lock error $${error:-none}, slips $${slips:-none}"; \
-	              break; \
-	          fi; \
-	      done > $(BUILD)/weakest/$$corner.txt ) & \
-	done; wait
-	cat $(BUILD)/weakest/tt.txt $(BUILD)/weakest/ss.txt $(BUILD)/weakest/ff.txt
+	    for vin in $(WEAK_LEVELS); do \
+	        log=$$(ls $(BUILD)/weakest/$$corner-$$vin/spec/wakeup/*vin_$$vin*/command.log 2>/dev/null | head -1); \
+	        error=$$(sed -n 's/^lock_error_pct = //p' $$log 2>/dev/null); \
+	        slips=$$(sed -n 's/^slips = //p' $$log 2>/dev/null); \
+	        code=$$(sed -n 's/^final_code = //p' $$log 2>/dev/null); \
+	        done_ns=$$(sed -n 's/^cal_done_ns = //p' $$log 2>/dev/null); \
+	        windows=$$(grep -c '^window' $$log 2>/dev/null); \
+	        if [ -z "$$error" ]; then \
+	            echo "$$corner $$vin V: run failed, see $(BUILD)/weakest/$$corner-$$vin.log"; status=1; \
+	        elif [ "$$slips" = 0 ] && awk "BEGIN { exit !($$error <= 0.1) }"; then \
+	            echo "$$corner $$vin V: locked, code $$code, lock error $$error %, cal_done $$done_ns ns, $$windows windows"; \
+	        else \
+	            echo "$$corner $$vin V: not locked, code $$code, lock error $$error %, slips $$slips, cal_done $$done_ns ns, $$windows windows"; \
+	        fi; \
+	    done; \
+	done > $(BUILD)/weakest/summary.txt; \
+	cat $(BUILD)/weakest/summary.txt; exit $$status
 
 # ----------------------------------------------------------------------
 # Model

@@ -318,6 +318,54 @@ drive the 43 sinks with positive slack, and the logic draws 0.85 and
 1.25 mW (flow runs side by side on the same netlist and activity,
 before the change and after it).
 
+3.10 Lock window before cal_done
+-------------------------------
+
+cal_done used to rise with injection, on the code of the last step, so
+nothing checked that the clock had locked. After the last step the
+logic now turns injection on, waits 8 clocks and counts one more window
+of 128 carrier cycles, and cal_done rises only when that window passes.
+A window judged on its count alone (127 to 129) did not serve. With a
+carrier between the model slicer's onset and its threshold (a
+provisional 30 and 40 mV in the tt table), the slicer squared 95% of the
+cycles, the logic's clock ran 5% slow, and the search aimed the tank at
+that clock instead of at the carrier. The lock window then counted the
+unlocked tank against the same slow clock, read 128, and cal_done rose
+on code 21 with the tank drifting 20 cycles in 500 ns (logic testbench,
+RTL, model tables with the provisional slicer figures).
+
+The logic's clock edges fall on carrier edges even when some are
+missed, so a locked tank shows the same phase at every one of them.
+The window now also samples osc (the oscillator slicer's output, a new
+input of the logic) and q1 at each clock edge, each through two flops,
+and the tank passes only when at least one of the two held still over
+the window. A tank that matches only the clock's average rate, or that
+slips, moves both. q1 switches a prescaler delay after osc, so a locked
+phase that sits inside one sampler's aperture still leaves the other
+steady. The count keeps its window of one either way, because win's
+rise and fall reach the oscillator's gate with different delays. A
+lock window that fails sends the logic back to the check windows with
+injection off. The logic grew from 219 to 265 cells, and cal_done now
+rises about 180 ns after the clock locks (1175 ns after en at tt,
+915 MHz and 100 mV, extracted, signoff sim wakeup at commit 3e93434).
+
+3.11 Window left open by a lost carrier
+---------------------------------------
+
+With the tank's leak kept out of the logic's clock, a carrier lost
+inside a window stops the clock with win high. The oscillator's count
+runs on and saturates at 252 to 255, and the step kept its bit on it.
+Worked out for ss, a 902 MHz carrier that returned then ended the
+search near code 12 instead of code 8. A count of 64 or more in a check
+window, or of 192 or more in a long one, is above that of any code at
+any corner, so the logic now counts such a window again and decides
+nothing on it. A gap too short to lift the count that far (under about
+70 ns in a long window) can still move one step's decision, and the
+lock window then decides whether the code serves. The logic testbench
+sweeps the carrier's loss over the whole search, with a return 500 ns
+later, at 902 and 928 MHz on the three tables (390 wake-ups), and one
+30 ns gap in the first step.
+
 4. Oscillator and bank
 ======================
 

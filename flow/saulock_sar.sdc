@@ -54,3 +54,7 @@ set_output_delay 0 -clock clk [all_outputs]
 # 5% on every delay, late and early, at both corners.
 set_timing_derate -late  1.05
 set_timing_derate -early 0.95
+
+# osc, the tank's square wave, reaches only the first flop of a
+# two-flop synchroniser.
+set_false_path -from [get_ports osc]

@@ -69,9 +69,33 @@ set channel [open $path w]
 puts $channel [join [lrange $lines 0 400] \n]
 close $channel
 harness::fails "window never closes" {wholerun::windows $path $vdd} "*never closed*"
+
+# the same window read with an open end: 40.0 - 20.25 ns of the 1 GHz clock
+lassign [wholerun::windows $path $vdd 1] final found
+harness::equal "open window kept" [llength $found] 1
+harness::equal "open window close" [lindex $found 0 1] ""
+harness::equal "open window edges to the end" [lindex $found 0 3] 20
 set channel [open $path a]
 puts $channel "1.0e-9 0.5 garbled"
 close $channel
 harness::fails "garbled line" {wholerun::windows $path $vdd} "*columns*"
 file delete $path
 harness::fails "missing file" {wholerun::windows $path $vdd} "*no such file*"
+
+# a stopping carrier ends on a whole cycle at or after the time asked
+set line [lindex [wholerun::stopping_carrier 1e9 0.15 100.2e-9] 0]
+harness::true "carrier stop rounded up to a whole cycle" [regexp {u\(1\.01000+e-07-time\)} $line] $line
+harness::true "carrier amplitude and frequency" [regexp {v=0\.15\*sin\(6\.28318\d*\*1e\+09\*time\)} $line] $line
+set line [lindex [wholerun::stopping_carrier 1e9 0.15 100e-9] 0]
+harness::true "carrier stop already on a cycle" [regexp {u\(1\.00000+e-07-time\)} $line] $line
+
+# the testbench copy holds the new carrier in place of the sine source
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_wholerun_bench_[pid]]
+file mkdir $folder
+set copy [wholerun::testbench $folder {"bsrc carrier 0 v=0"}]
+set channel [open $copy r]
+set text [read $channel]
+close $channel
+harness::true "carrier source replaced" [expr {[string first "bsrc carrier 0 v=0" $text] >= 0 && ![regexp -line {^vsrc carrier} $text]}] $copy
+harness::true "rest of the testbench kept" [regexp -line {^rsrc carrier rf_in 300$} $text] $copy
+file delete -force $folder
