@@ -28,24 +28,24 @@ XMN1 stage1 gate foot1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 a
 XMF1 foot1 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ drops 20 mV at tt
 
 * ----------------------------------------------------------------------
-* Second stage, trip set below the first stage's bias
+* Second stage, trip set above the first stage's bias
 * ----------------------------------------------------------------------
 
-* The second stage trips about 0.25 V below the first stage's bias, so
-* it toggles only once the first stage swings that far down. The tank's
-* leak (under 14 mV peak) never gets there, a carrier of about 40 mV
-* peak does on every cycle. A stronger pull-up made the threshold depend
-* less on the pulse width at ss.
-XMP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the trip offset
-XMN2 stage2 stage1 foot2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ strong, sets the trip offset
-XMF2 foot2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ as wide as the nfet
+* The second stage trips well above the first stage's bias, so it
+* toggles only once the first stage swings that far up, which takes
+* about 40 mV peak at rf_in. The tank's leak (under 14 mV peak) never
+* gets there. The second stage rests high, as it is clamped asleep, so
+* the slicer makes no edge at all while its bias settles after en.
+XMP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ strong, sets the trip offset
+XMN2 stage2 stage1 foot2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the trip offset
+XMF2 foot2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ twice the nfet, no drop
 
 * ----------------------------------------------------------------------
 * Full-swing stages
 * ----------------------------------------------------------------------
 
-XMP3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low trip takes short stage2 pulses
-XMN3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ low trip takes short stage2 pulses
+XMP3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ high trip takes short stage2 pulses
+XMN3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ high trip takes short stage2 pulses
 XMP4 stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ fanout of three
 XMN4 stage4 stage3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ fanout of three
 XMP5 out stage4 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.508 as=1.508 pd=10.98 ps=10.98        $ equal edges into 25 fF
