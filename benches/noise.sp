@@ -15,6 +15,8 @@ ven en  0 {vdd}
 * series with each feedback resistor is searched below for the output
 * at half the supply, as at a crossing. It carries no current, so the
 * feedback resistor still sets the loop and adds its noise.
+* The carrier slicer's second stage trips about 0.25 V below its first
+* stage's bias, so the search spans 0.5 V either side.
 
 * Noise is read at the second stage, the last that stays linear through
 * the crossing, and referred to the input through the gain at 915 MHz.
@@ -26,7 +28,7 @@ ven en  0 {vdd}
 * carrier slicer, 300 ohm source
 vrf      rf_source 0 dc 0 ac 1
 rrf      rf_source rf_in 300
-xrf      vdd 0 en rf_in rf_feedback rf_stage1 rf_out saulock_slicer_open
+xrf      vdd 0 en rf_in rf_feedback rf_stage1 rf_out saulock_rf_slicer_open
 vrf_trip rf_feedback rf_stage1 dc 0
 
 * The tank side is an ideal source at vdd. The tank's own noise is the
@@ -38,7 +40,7 @@ cosc      osc_out 0 20f
 
 * closed slicers, for the self-bias point
 rrf_closed   rf_closed 0 300
-xrf_closed   vdd 0 en rf_closed rf_closed_out saulock_slicer
+xrf_closed   vdd 0 en rf_closed rf_closed_out saulock_rf_slicer
 xosc_closed  vdd 0 en vdd osc_closed_out saulock_slicer
 cosc_closed  osc_closed_out 0 20f
 
@@ -70,7 +72,7 @@ foreach index 1 2
   unset failed gain noise_uv resistor_uv jitter_fs
 
   * trip point, coarse then to 1 uV
-  dc v{$slicer}_trip -0.1 0.1 0.5m
+  dc v{$slicer}_trip -0.5 0.5 1m
   let half = v(vdd)[0]/2
   meas dc {$slicer}_trip_coarse_v when v({$slicer}_out)=$&half
   let low = {$slicer}_trip_coarse_v - 1m

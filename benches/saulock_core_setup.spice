@@ -22,7 +22,7 @@ xinj   inj_drive 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 xbias vdd 0 en iref_osc iref_inj saulock_bias
 xind  tank_p tank_n vdd saulock_inductor
 
-xrf_slicer vdd 0 0 rf_in rf_clk saulock_slicer
+xrf_slicer vdd 0 0 rf_in rf_clk saulock_rf_slicer
 
 * A prescaler held in clear is static past its input stages, so they
 * alone load osc_clk. The whole prescaler gave the same free-running

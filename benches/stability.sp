@@ -43,16 +43,16 @@ vtest  test 0 dc 0 ac 1
 * ----------------------------------------------------------------------
 
 rrfv    rf_v 0 300
-xrfv    vdd 0 en rf_v rf_v_feedback rf_v_stage1 rf_v_out saulock_slicer_open
+xrfv    vdd 0 en rf_v rf_v_feedback rf_v_stage1 rf_v_out saulock_rf_slicer_open
 vrfv    rf_v_feedback rf_v_stage1 dc 0 ac 1
 
 rrfi    rf_i 0 300
-xrfi    vdd 0 en rf_i rf_i_feedback rf_i_stage1 rf_i_out saulock_slicer_open
+xrfi    vdd 0 en rf_i rf_i_feedback rf_i_stage1 rf_i_out saulock_rf_slicer_open
 vrfi    rf_i_stage1 rf_i_feedback dc 0
 irfi    0 rf_i_feedback dc 0 ac 1
 
 rrfc    rf_c 0 300
-xrfc    vdd 0 en rf_c rf_c_out saulock_slicer
+xrfc    vdd 0 en rf_c rf_c_out saulock_rf_slicer
 
 * ----------------------------------------------------------------------
 * Oscillator slicer: one tank side and 20 fF of driver

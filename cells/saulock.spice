@@ -17,7 +17,7 @@ xcore vdd vss ind_p ind_n rf_in iref_osc iref_inj en_on inj_en
 
 * carrier path
 xrf_gate en_on rf_en vss vss vdd vdd rf_on sky130_fd_sc_hd__and2_1
-xrf_slicer vdd vss rf_on rf_in rf_clk saulock_slicer
+xrf_slicer vdd vss rf_on rf_in rf_clk saulock_rf_slicer
 xrf_divider vdd vss rf_on rf_clk vdd vss rf_half logic_clk saulock_prescaler
 
 * oscillator count
