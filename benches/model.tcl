@@ -58,12 +58,13 @@ proc free_run {code {extra {}} {saves {}} {carrier {}}} {
 # The carrier slicer, from the run at code 0, which alone has its
 # carrier source at 0 V. The leak is read at rf_in, where the core set-up
 # holds the carrier slicer disabled. Two more slicers sit beside the core: one fed a
-# sine whose peak ramps from 0 to 30 mV over 150 ns gives the least peak
-# that a slicer squares, and one fed the full carrier from the start
-# gives the delay from en to its first edge.
+# sine whose peak ramps from 0 to 150 mV over 150 ns gives the least peak
+# that the slicer squares and the peak at its first edge (the onset), and
+# one fed the full carrier from the start gives the delay from en to its
+# first edge.
 set ramp_start 50e-9
 set ramp_length 150e-9
-set ramp_peak 0.03
+set ramp_peak 0.15
 
 proc slicer_lines {} {
     global vin ramp_start ramp_length ramp_peak
@@ -71,12 +72,12 @@ proc slicer_lines {} {
         "bramp ramp 0 v=[expr {$ramp_peak / $ramp_length}]*min(max(time-$ramp_start,0),$ramp_length)*sin(2*pi*915e6*time)" \
         "rramp ramp ramp_in 300" \
         "cramp ramp_in 0 10f" \
-        "xramp_slicer vdd 0 en ramp_in ramp_clk saulock_slicer" \
+        "xramp_slicer vdd 0 en ramp_in ramp_clk saulock_rf_slicer" \
         "xramp_divider vdd 0 en ramp_clk vdd 0 ramp_half ramp_logic saulock_prescaler" \
         "vfull full 0 sin(0 $vin 915e6)" \
         "rfull full full_in 300" \
         "cfull full_in 0 10f" \
-        "xfull_slicer vdd 0 en full_in full_clk saulock_slicer" \
+        "xfull_slicer vdd 0 en full_in full_clk saulock_rf_slicer" \
         "xfull_divider vdd 0 en full_clk vdd 0 full_half full_logic saulock_prescaler" \
         ".meas tran leak_pp pp v(rf_in) from=150n to=200n"]
 }
@@ -90,17 +91,20 @@ proc slicer_figures {values} {
     set period [expr {1.0 / 915e6}]
     set end [expr {$ramp_start + $ramp_length}]
     lassign [dict get $waves 0] times ramp_clock
-    set squared [steady [lockmeas::crossings $times $ramp_clock $half rise] $period $end]
+    set edges [lockmeas::crossings $times $ramp_clock $half rise]
+    set squared [steady $edges $period $end]
     if {$squared eq ""} {
-        error "run at code 0: the slicer never squared a 30 mV carrier"
+        error [format "run at code 0: the slicer never squared a %g mV carrier" [expr {1e3 * $ramp_peak}]]
     }
     set threshold_mv [expr {1e3 * $ramp_peak * max(0.0, $squared - $ramp_start) / $ramp_length}]
+    set later [lmap edge $edges {expr {$edge > $ramp_start ? $edge : [continue]}}]
+    set onset_mv [expr {1e3 * $ramp_peak * ([lindex $later 0] - $ramp_start) / $ramp_length}]
     lassign [dict get $waves 1] - full_clock
     set running [steady [lockmeas::crossings $times $full_clock $half rise] $period $end]
     if {$running eq ""} {
         error "run at code 0: the slicer never squared the full carrier"
     }
-    return [list $leak_mv $threshold_mv [expr {1e9 * ($running - $enable)}]]
+    return [list $leak_mv $threshold_mv [expr {1e9 * ($running - $enable)}] $onset_mv]
 }
 
 # The first edge after which every edge follows the one before within a
@@ -207,7 +211,7 @@ if {$rebuild eq "lock"} {
             lassign [free_run 0 [slicer_lines] {"wrdata slicer.txt v(ramp_clk) v(full_clk)"} {"vsrc carrier 0 0"}] \
                 frequency start values
             set start_ns [expr {1e9 * $start}]
-            lassign [slicer_figures $values] leak_mv threshold_mv slicer_ns
+            lassign [slicer_figures $values] leak_mv threshold_mv slicer_ns onset_mv
         } else {
             lassign [free_run $code] frequency
         }
@@ -228,6 +232,7 @@ if {$rebuild eq "lock"} {
 
     puts [format "leak_mv = %.4g" $leak_mv]
     puts [format "threshold_mv = %.4g" $threshold_mv]
+    puts [format "onset_mv = %.4g" $onset_mv]
     puts [format "slicer_ns = %.4g" $slicer_ns]
     set terms [dict create start_ns $start_ns leak_mv $leak_mv threshold_mv $threshold_mv slicer_ns $slicer_ns]
 }
