@@ -15,8 +15,8 @@ ven en  0 {vdd}
 * series with each feedback resistor is searched below for the output
 * at half the supply, as at a crossing. It carries no current, so the
 * feedback resistor still sets the loop and adds its noise.
-* The carrier slicer's second stage trips about 0.25 V below its first
-* stage's bias, so the search spans 0.5 V either side.
+* The carrier slicer's second stage trips well away from its first
+* stage's bias (0.17 V at tt), so the search spans 0.5 V either side.
 
 * Noise is read at the second stage, the last that stays linear through
 * the crossing, and referred to the input through the gain at 915 MHz.

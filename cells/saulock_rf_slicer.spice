@@ -33,18 +33,18 @@ XMF1 foot1 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 
 * The second stage trips well above the first stage's bias, so it
 * toggles only once the first stage swings that far up, which takes
-* about 40 mV peak at rf_in. The tank's leak (under 14 mV peak) never
+* 28 to 55 mV peak at rf_in. The tank's leak (under 14 mV peak) never
 * gets there. The second stage rests high, as it is clamped asleep, so
 * the slicer makes no edge at all while its bias settles after en.
-XMP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ strong, sets the trip offset
-XMN2 stage2 stage1 foot2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the trip offset
+XMP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=4.18 ps=4.18   $ strong, sets the trip offset
+XMN2 stage2 stage1 foot2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak and long, 3 uA less at rest
 XMF2 foot2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ twice the nfet, no drop
 
 * ----------------------------------------------------------------------
 * Full-swing stages
 * ----------------------------------------------------------------------
 
-XMP3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ high trip takes short stage2 pulses
+XMP3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ high trip takes short stage2 pulses
 XMN3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ high trip takes short stage2 pulses
 XMP4 stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ fanout of three
 XMN4 stage4 stage3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ fanout of three
