@@ -164,6 +164,67 @@ about 1 V within 1 us at ff and 70 C. A weak pull-up from the stage output
 one rest state and drifts to about 0.7 V after 1 us at ff and 70 C, while
 the outputs hold for 3 us.
 
+2.7 Carrier slicer threshold
+----------------------------
+
+The tank leaks onto rf_in through the injection pair's gate-drain
+capacitance, and the carrier slicer, a copy of the oscillator slicer,
+squared that leak, so the logic ran on the tank's own signal
+(section 3.6). With the carrier source at 0 V and 300 ohm, the leak at
+rf_in is 22 mV peak to peak at tt and 27 mV at ff while the tank starts
+(up to 13.5 mV peak), 10 to 22 mV later and about 10 mV at ss
+(nocarrier testbench, signoff sim at tt, ss and ff). The carrier path
+now has its own cell, saulock_rf_slicer, which squares nothing below
+about 28 mV peak. The oscillator slicer is unchanged, so clk_out's duty
+does not move.
+
+The input network and the self-biased first stage are those of
+saulock_slicer, so the load on rf_in, the leak and the lock range stay
+as they were. The threshold is set by the second stage, whose trip point
+lies above the first stage's bias (a 1.6/0.35 um pfet against a
+0.42/0.3 um nfet). It toggles only once the first stage's output rises
+that far, which at a gain of about 7 at 915 MHz takes 28 to 55 mV peak
+at rf_in. A following stage with a high trip point passes the short
+pulses that the second stage makes near the threshold. The second stage
+rests high, as it is held asleep, so the slicer makes no edge while its
+bias settles after en. A second stage with its trip below the bias was
+tried first. It gave one edge at the end of the settling (8.9 ns after
+en at ss), and its weak pull-up raised the threshold at ss to 75 mV.
+
+The threshold (the least peak squared on every cycle) was read from a
+915 MHz sine whose peak ramps from 0 to 100 mV over 150 ns, fed through
+300 ohm into the slicer and a saulock_prescaler. The first edge came on
+the same cycle as steady squaring at every corner, so onset and
+threshold agree. Every 100, 150, 200 and 400 mV carrier at 902 and
+928 MHz gave one slicer edge per cycle to the end of the 200 ns run. A
+20 mV sine at 902 and 928 MHz gave no edge at any corner, including the
+settling after en. The figures below come from an ngspice deck with the
+corners' model sections as signoff writes them, one run per corner.
+
+.. table:: Carrier slicer figures
+
+   ================  =========  =======  =============  =======  ==========  ======
+   Corner            Threshold  No edge  Start, 150 mV  Current  Old slicer  Margin
+                     (mV)       (mV)     (ns)           (uA)     (uA)        (deg)
+   ================  =========  =======  =============  =======  ==========  ======
+   tt                33.8       30       5.4 to 5.5     116.0    116.8       86.5
+   ss                28.1       20       5.8 to 6.5     66.6     66.6        83.3
+   ff                54.9       30       4.5 to 5.3     198.0    201.7       91.4
+   ss_cold_low_rc    29.6       20       3.5 to 4.3     67.1     67.1        80.8
+   ff_hot_low_vdd    45.5       30       4.3 to 4.5     114.7    115.9       89.6
+   ff_hot_high_rc    52.0       30       7.5 to 7.8     196.4    199.8       93.2
+   ================  =========  =======  =============  =======  ==========  ======
+
+The threshold is read on the ramp, and no edge is the largest constant
+sine of those tried (20 and 30 mV) that gave no edge. The start runs
+from en to the first edge of steady squaring of a 150 mV carrier at 902
+and 928 MHz, and the old slicer took 5.3, 5.5, 4.2, 3.3, 4.2 and 7.4 ns
+at the same corners. Current is the slicer's mean supply current with a
+150 mV carrier at 928 MHz, beside the old slicer in the same deck.
+Asleep both cells draw 6.6 to 11.3 nA and differ by less than 1%. The
+margin is the loop's phase margin from signoff sim stability at each
+corner, with the loop broken in saulock_rf_slicer_open.
+
 3. Logic
 ========
 
@@ -234,7 +295,9 @@ the carrier slicer was not chosen. The slicer is the cell of the drawn
 oscillator slicer, the leak grows with the tank's swing, and a threshold
 above 22 mV would eat into the margin of the 100 mV carrier of the
 stretch row at every corner. The logic can instead tell the leak by its
-frequency, which follows the code while a carrier's does not.
+frequency, which follows the code while a carrier's does not. The carrier
+path has since got its own slicer with a threshold above the leak
+(section 2.7).
 
 The check windows now run at code 0 instead of code 16, and the last
 one's count is kept. Against a carrier, four times that count exceeds
