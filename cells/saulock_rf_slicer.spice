@@ -37,7 +37,7 @@ XMF1 foot1 en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * gets there. The second stage rests high, as it is clamped asleep, so
 * the slicer makes no edge at all while its bias settles after en.
 XMP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=4.18 ps=4.18   $ strong, sets the trip offset
-XMN2 stage2 stage1 foot2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak and long, 3 uA less at rest
+XMN2 stage2 stage1 foot2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak and long, less current at rest
 XMF2 foot2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ twice the nfet, no drop
 
 * ----------------------------------------------------------------------
