@@ -202,7 +202,7 @@ proc model_figures {path} {
 set committed [file join $root model params saulock_$corner.txt]
 if {$rebuild eq "lock"} {
     lassign [modelfit::read $committed] - table terms
-    puts "code table, start-up, leak and threshold from $committed"
+    puts "code table, start-up, leak, onset and threshold from $committed"
 } else {
     # code table
     set measured [dict create]
@@ -234,7 +234,8 @@ if {$rebuild eq "lock"} {
     puts [format "threshold_mv = %.4g" $threshold_mv]
     puts [format "onset_mv = %.4g" $onset_mv]
     puts [format "slicer_ns = %.4g" $slicer_ns]
-    set terms [dict create start_ns $start_ns leak_mv $leak_mv threshold_mv $threshold_mv slicer_ns $slicer_ns]
+    set terms [dict create start_ns $start_ns leak_mv $leak_mv onset_mv $onset_mv threshold_mv $threshold_mv \
+        slicer_ns $slicer_ns]
 }
 
 # Lock term. The extracted core holds lock well past the quarter-cycle

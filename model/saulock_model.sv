@@ -352,35 +352,39 @@ module saulock_model (
     end
   end
 
-  // It squares the carrier when the carrier's peak is above the leak,
-  // else the tank's own leak. A peak at or above the threshold gives an
-  // edge every cycle, one at or below the onset none, and one between
-  // them a share of the cycles that grows linearly from the onset to the
-  // threshold, spread evenly.
+  // The tank's leak adds to the carrier at rf_in, so the peak there is
+  // |A_in + A_leak e^(j phi)|, phi = 2 pi (theta_osc - theta_in), which
+  // beats while the tank is not locked. The slicer follows the stronger
+  // of the two. A peak at or above the threshold gives an edge that
+  // cycle, one at or below the onset none, and one between them a share
+  // of the cycles that grows linearly from the onset to the threshold,
+  // spread evenly.
+  function automatic real rf_peak_mv(input real t_ns);
+    real carrier, leak, phi;
+    carrier = carrier_on ? carrier_mv : 0.0;
+    leak    = running ? leak_mv : 0.0;
+    if (carrier == 0.0 || leak == 0.0) return carrier + leak;
+    phi     = TwoPi * (theta_osc + (t_ns - tank_edge_ns) * 1e-9 * free_hz(code) - carrier_phase(t_ns));
+    return $sqrt(carrier ** 2 + leak ** 2 + 2.0 * carrier * leak * $cos(phi));
+  endfunction
+
+  function automatic real squared_share(input real peak_mv);
+    if (peak_mv >= threshold_mv) return 1.0;
+    if (peak_mv <= onset_mv)     return 0.0;
+    return (peak_mv - onset_mv) / (threshold_mv - onset_mv);
+  endfunction
+
   logic source_sq;
-  real  source_mv;
-  real  share;
   real  credit = 0.0;
   logic sliced = 1'b0;
 
-  always @* begin
-    if (carrier_on && carrier_mv > leak_mv) begin
-      source_sq = carrier_sq;
-      source_mv = carrier_mv;
-    end else begin
-      source_sq = running & clk_out;
-      source_mv = running ? leak_mv : 0.0;
-    end
-    if (source_mv >= threshold_mv)  share = 1.0;
-    else if (source_mv <= onset_mv) share = 0.0;
-    else                            share = (source_mv - onset_mv) / (threshold_mv - onset_mv);
-  end
+  assign source_sq = (carrier_on && carrier_mv > leak_mv) ? carrier_sq : (running & clk_out);
 
   always @(source_sq or slicer_on)
     if (!slicer_on || !source_sq) begin
       sliced = 1'b0;
     end else begin
-      credit = credit + share;
+      credit = credit + squared_share(rf_peak_mv($realtime));
       if (credit >= 1.0) begin
         credit = credit - 1.0;
         sliced = 1'b1;

@@ -451,6 +451,34 @@ module saulock_logic_bench;
                     reference_code, cases - sweep_failed, cases, misses));
   endtask
 
+  // Carriers at 915 MHz from one leak below the slicer's threshold to one
+  // above it, in 21 steps.
+  task automatic weak_sweep(input string corner, input string file);
+    integer step, cases, done;
+    real    level;
+    string  misses;
+
+    sweep_failed = 0;
+    cases  = 0;
+    done   = 0;
+    misses = "";
+    for (step = -10; step <= 10; step = step + 1) begin
+      model.load_params(file);
+      level = model.threshold_mv + 0.1 * step * model.leak_mv;
+      scene(file, 915e6, level);
+      wake(0.0, -1.0, 0.0, 0.0, 6000.0);
+      cases = cases + 1;
+      if (cal_done === 1'b1) done = done + 1;
+      if (!(locked() || (searching() && done_ns < 0.0))) begin
+        sweep_failed = sweep_failed + 1;
+        misses = {misses, $sformatf(" %0.1f mV: %s;", level, outputs())};
+      end
+    end
+    check($sformatf("carrier near the slicer's threshold, %s table", corner), sweep_failed == 0,
+          $sformatf("expected cal_done only with the tank locked; %0d of %0d, %0d locked%s",
+                    cases - sweep_failed, cases, done, misses));
+  endtask
+
   // A tank whose every code runs beat slips a carrier cycle slower (sign
   // -1) or faster (+1) than the carrier, with injection on, by Adler's
   // beat at the table's lock term. The bank spans 25% from code 0 to 31,
@@ -730,23 +758,14 @@ module saulock_logic_bench;
     check("carrier gap of 30 ns in the first step", locked() || (searching() && done_ns < 0.0),
           $sformatf("expected cal_done only with the tank locked; %s, done at %0.0f ns", outputs(), done_ns));
 
-    // Carriers between the slicer's onset and its threshold, which the
-    // model's slicer squares on part of the cycles only. The logic's
-    // clock then misses edges, and cal_done may rise only with lock.
-    begin
-      real level;
-      model.load_params(tt_table);
-      level = model.onset_mv + 0.5 * (model.threshold_mv - model.onset_mv);
-      scene(tt_table, 915e6, level);
-      wake(0.0, -1.0, 0.0, 0.0, 6000.0);
-      check($sformatf("carrier of %0.1f mV, half its edges squared", level), locked() || (searching() && done_ns < 0.0),
-            $sformatf("expected cal_done only with the tank locked; %s, done at %0.0f ns", outputs(), done_ns));
-      level = model.onset_mv + 0.95 * (model.threshold_mv - model.onset_mv);
-      scene(tt_table, 915e6, level);
-      wake(0.0, -1.0, 0.0, 0.0, 6000.0);
-      check($sformatf("carrier of %0.1f mV, 95%% of its edges squared", level), locked() || (searching() && done_ns < 0.0),
-            $sformatf("expected cal_done only with the tank locked; %s, done at %0.0f ns", outputs(), done_ns));
-    end
+    // Carriers within the leak of the slicer's threshold. The leak beats
+    // against such a carrier while the tank is not locked, and the
+    // model's slicer squares only the cycles whose peak reaches the
+    // threshold. The logic's clock then misses edges, and cal_done may
+    // rise only with lock.
+    weak_sweep("tt", tt_table);
+    weak_sweep("ss", ss_table);
+    weak_sweep("ff", ff_table);
 
     // Tanks just outside the lock range: 2.5 slips in a lock window of
     // 128 carrier cycles, slow and fast, must never pass it. A beat of
