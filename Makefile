@@ -9,7 +9,7 @@ BUILD   := build
 
 .PHONY: all logic gates layout extracted layout-plot results test crossings wakeup latecarrier \
         model-params modelfault model-amplitudes weakest powerup \
-        datasheet-plots noise flow signoff clean
+        datasheet-plots noise modulation flow signoff clean
 
 all: logic gates layout extracted
 
@@ -273,6 +273,42 @@ noise:
 	        grep -q "^$$figure = [-+0-9.eE]*[0-9]$$" $$log || { echo "$$corner: no $$figure"; status=1; }; \
 	    done; \
 	    grep -h '^[a-z]*_slicer_[a-z0-9_]* = ' $$log | sed "s/^/$$corner: /"; \
+	done; exit $$status
+
+# The whole circuit through a carrier lowered to 20% or switched off for
+# 2 us at 915 MHz, and off for 1 us from 902 to 928 MHz, at every
+# corner, all nine runs side by side. Not part of CI; the runs go to
+# build/modulation/CASE-CORNER and the results to doc/.
+MODULATION_CASES   := depth80 depth100 channel
+MODULATION_FIGURES := final_code cal_done_ns cal_done_held locked_before period_max_ratio period_min_ratio \
+                      pulse_min_ratio low_mhz low_error_pct relock_ns lock_error_pct slips
+
+modulation: logic extracted
+	mkdir -p $(BUILD)/modulation
+	for corner in tt ss ff; do \
+	    for case in $(MODULATION_CASES); do \
+	        case $$case in \
+	            depth80)  at="--at fin=915e6 --at depth=0.8" ;; \
+	            depth100) at="--at fin=915e6 --at depth=1" ;; \
+	            channel)  at="--at fin=902e6 --at hop=928e6 --at low_time=1e-6 --at depth=1" ;; \
+	        esac; \
+	        out=$(BUILD)/modulation/$$case-$$corner; \
+	        ( $(SIGNOFF) sim $(RECORDS) modulation --corner $$corner $$at --out $$out -j 1 > $$out.log 2>&1; \
+	          echo $$? > $$out.status ) & \
+	    done; \
+	done; wait
+	status=0; \
+	for corner in tt ss ff; do \
+	    for case in $(MODULATION_CASES); do \
+	        out=$(BUILD)/modulation/$$case-$$corner; \
+	        test "$$(cat $$out.status)" = 0 || { echo "$$corner $$case: signoff sim failed, see $$out.log"; status=1; }; \
+	        log=$$(ls $$out/spec/modulation/*/command.log) || { status=1; continue; }; \
+	        test $$(echo $$log | wc -w) -eq 1 || { echo "expected one run in $$out: $$log"; status=1; continue; }; \
+	        for figure in $(MODULATION_FIGURES); do \
+	            grep -q "^$$figure = \([-+0-9.eE]*[0-9]\|nan\)$$" $$log || { echo "$$corner $$case: no $$figure"; status=1; }; \
+	        done; \
+	        grep -h '^[a-z_]* = ' $$log | sed "s/^/$$corner $$case: /"; \
+	    done; \
 	done; exit $$status
 
 signoff: all

@@ -161,6 +161,7 @@ The targets are listed in the following table.
 | `make powerup` | The whole circuit with en tied high through a 10 ns supply ramp at tt and ff, beside the powerup rows at ss; results in `doc/power_up.rst` |
 | `make weakest` | The whole circuit at 915 MHz at each corner with the carrier stepped down from 70 mV until it fails to lock; results in `doc/datasheet.rst` |
 | `make noise` | The slicers' noise and added jitter from .noise at tt, ss and ff; results in `doc/noise.rst` |
+| `make modulation` | The whole circuit at tt, ss and ff through a carrier lowered to 20% or off for 2 us at 915 MHz and off for 1 us from 902 to 928 MHz, nine runs side by side in `build/modulation/`; fails when a run fails or prints no figures; results in `doc/datasheet.rst` |
 | `make datasheet-plots RUN_DIR=... RUN="..." AMP_RUN="..."` | The datasheet's curves in `doc/` and their data in `doc/data/`, from a sign-off run and the runs of `make model-amplitudes` |
 | `make layout-plot` | PNGs of the drawn core and bank from their GDS with KLayout |
 | `make results RUN="..."` | `doc/results.md` and the datasheet's `doc/results_table.rst`, every row at every corner, from the last `signoff run` of `signoff/saulock.toml` in `build/` |
