@@ -27,10 +27,10 @@ if {$depth > 1} {
     error "depth $depth is above 1"
 }
 
-# en rises at 20 ns. The carrier goes low 1.3 us later and returns
-# low_time after that, both at rising zero crossings, so the source never
-# jumps.
-set low_start [expr {ceil((20e-9 + 1.3e-6) * $fin) / $fin}]
+# en rises at 20 ns. The carrier goes low 1.4 us later, after cal_done
+# at every corner, and returns low_time after that, both at rising zero
+# crossings, so the source never jumps.
+set low_start [expr {ceil((20e-9 + 1.4e-6) * $fin) / $fin}]
 set back [expr {$low_start + round($length * $fin) / $fin}]
 set stop [expr {$back + 500e-9}]
 

@@ -287,9 +287,10 @@ work still to come then raised the other four.
 
 With every row of the specification met, runs of the landed design
 tried cases that no row names, and a reading of the work beyond the
-specification raised the faults below. Only the first is repaired so
-far, and the last in part. The others stand open until the work that they name is
-built, and the table says so.
+specification raised the faults below. The first three are repaired,
+and the last in part. The others stand open until the work that they
+name is built, and the table says so. Rows 7 and 8 were found while the
+repair of rows 2 and 3 was built.
 
 .. list-table::
    :header-rows: 1
@@ -321,19 +322,33 @@ built, and the table says so.
        testbench with por_n. The planted fault timer_clear_on_reset is
        caught by the supply rows. Met; figures in doc/power_up.rst.
    * - 2
-     - A window counted with injection on cannot tell the tank's own
-       signal from a carrier, so a carrier lost in step 3 still lets
-       cal_done rise.
+     - A carrier lost after the first step let cal_done rise on a code
+       partly decided by the tank's own signal, which the carrier slicer
+       squared, and a window counted with injection on cannot tell that
+       signal from a carrier.
      - serious
-     - The leak kept out of the logic's clock in the circuit.
-     - Open. doc/no_carrier.rst states the case as a limitation.
+     - The carrier path has its own slicer, saulock_rf_slicer, which
+       squares nothing below 28 to 55 mV peak against a leak of at most
+       13.5 mV (design notes 2.7). cal_done now rises only after a lock
+       window with injection on (design notes 3.10).
+     - The lostcarrier testbench stops the carrier inside the third step
+       and checks that cal_done and inj_en stay low to 1.6 us, at tt, ss
+       and ff (rows lostcarrier_cal_done and lostcarrier_injection);
+       the nocarrier testbench runs to 1.6 us. Met in the clean-clone CI
+       run of this change.
    * - 3
      - With the leak kept out, a carrier lost inside a window stops the
        logic's clock with win high, and at ss a returning 902 MHz carrier
        would end near code 12 instead of 8.
      - serious
-     - A window left open by the carrier's loss is counted again.
-     - Open, with the fix of finding 2.
+     - A count above any code's (64 in a check window, 192 in a long
+       one) marks a window left open by the carrier's loss, which is
+       counted again (design notes 3.11).
+     - The logic testbench sweeps the loss over the whole search with a
+       return 500 ns later, at 902 and 928 MHz with the three tables
+       (390 wake-ups), and requires cal_done never to rise while the
+       carrier is away and the code to end within one of the code from
+       en. Met.
    * - 4
      - A warm start's single window at the kept code reads 128 on the
        tank's own leak, and a code left at random by power-up passes it.
@@ -363,3 +378,31 @@ built, and the table says so.
        step, though the machine ran some 17% faster in that run
        (design notes 5.10). Closed for this step; each later addition
        of runs still names its cuts.
+   * - 7
+     - A 12 mV carrier at ss calibrated on code 15 and slipped 18 cycles
+       in the hold window with cal_done high (make weakest at the
+       working tree of commit dc30222).
+     - serious
+     - The carrier slicer's threshold (28 mV at ss) keeps such a carrier
+       from clocking the logic, and the lock window keeps cal_done low
+       on any slip that it sees.
+     - Row weak_carrier_false_lock: a wake-up at ss on a 12 mV carrier
+       whose figure is 1 when cal_done is high at the end while the hold
+       window has a slip or an error above 0.1%. Met (cal_done stays
+       low). make weakest records every corner again (datasheet
+       section 6.3).
+   * - 8
+     - A lock window judged on its count alone passed an unlocked tank.
+       With a carrier near the slicer's threshold the slicer misses
+       edges, the logic's clock runs slow, the search aims the tank at
+       that clock, and the lock window counts 128 against the same slow
+       clock (model, logic testbench, cal_done on code 21 with the tank
+       drifting 20 cycles in 500 ns).
+     - serious
+     - The lock window also samples the tank's phase (osc and q1) at the
+       logic's clock edges, which fall on carrier edges whether or not
+       some are missed, and passes only when one of the two holds still
+       (design notes 3.10).
+     - The logic testbench's carriers near the threshold at every table
+       and its beat cases. The planted fault lock_phase_never_compared,
+       which leaves the count alone, is caught by the logic testbench.
