@@ -16,8 +16,9 @@ The tank's centre frequency moves far more over process than the lock
 range, so every rising edge of en starts a successive-approximation
 calibration of a 5-bit MIM capacitor bank. The logic counts oscillator
 cycles in windows of 128 carrier cycles with injection off, keeps or
-drops one bank bit per window, then turns injection on and the carrier
-slicer off. The clock is locked about 1 us after en at every corner, and
+drops one bank bit per window, then turns injection on and counts one
+more window to see the clock locked before it raises cal_done and turns
+the carrier slicer off. The clock is locked about 1 us after en at every corner, and
 the circuit draws 2 mA while locked and 0.05 uA or less asleep. A
 power-on reset enables the analog blocks and releases the logic only
 once the supply is up, so the circuit starts the same way when the
@@ -96,7 +97,8 @@ pins below.
      - Full-swing clock at the carrier frequency, into 50 fF
    * - cal_done
      - output
-     - High once calibration has ended and injection is on
+     - High once a lock window has seen the clock locked to the carrier.
+       It stays high, with the code held, until en falls.
 
 3. Operating conditions
 =======================
@@ -160,9 +162,26 @@ code 0 until the oscillator is seen running, followed by five windows of
 kept when the oscillator counts fewer than 128 cycles in its window,
 since more capacitance lowers the frequency. The first step is repeated
 while its count is below 96, which only a tank that started late can
-give. After the last bit, injection turns on and the carrier slicer and
-the logic's clock stop. At tt and 915 MHz cal_done rises 993 ns after
-en, and the clock locks 10 ns later.
+give. After the last bit, injection turns on, and eight clocks later
+the logic counts one more window of 128 carrier cycles, the lock window.
+It also samples the tank's square wave and the count's parity at each
+of its clock edges. The clock's edges fall on carrier edges, so a
+locked tank shows the same phase at all of them. The window passes when
+it counts 127 to 129 tank cycles and at least one of the two samples
+held still. cal_done then rises, and the carrier slicer and the
+logic's clock stop. A lock window that fails sends the logic back to
+the check windows with injection off. At tt and 915 MHz the clock locks
+997 ns after en and cal_done rises 1175 ns after en (extracted, model
+testbench at commit 96f7a3c).
+
+The phase samples are compared over the last 112 carrier cycles of the
+window, and any slip there moves them. A beat near the edge of the lock
+range of one slip in N carrier cycles therefore passes a lock window
+with a probability of about 1 - 112/N (about one in two for one slip in
+256 cycles), and a beat of one slip in 112 cycles or faster never
+does. Within the band and above the slicer's threshold the lock range
+is several times the calibration error, so such a beat needs a carrier
+near the threshold.
 
 5.2 Code table
 --------------

@@ -56,5 +56,7 @@ set_timing_derate -late  1.05
 set_timing_derate -early 0.95
 
 # osc, the tank's square wave, reaches only the first flop of a
-# two-flop synchroniser.
-set_false_path -from [get_ports osc]
+# two-flop synchroniser, so its setup is timed as if it came from clk and
+# its hold is not.
+set_input_delay 0 -clock clk [get_ports osc]
+set_false_path -hold -from [get_ports osc]

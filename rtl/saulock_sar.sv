@@ -207,14 +207,14 @@ module saulock_sar (
           if (phase == open)   win <= 1'b1;
           if (phase == close)  win <= 1'b0;
 
-          // read
-          if (phase == close + 6'd2) begin
-            discard <= lost;
-            again   <= retry && !lost;
-            restart <= !lost && (absent || (state == Lock && !locked));
-            if (state == Search && !retry && !absent && !lost && count < CountCentre)
-              code <= code & ~trial;
-          end
+          // Read at every clock, so that no phase compare lies on these
+          // paths. Only the values of the clock that ends close + 2, when
+          // the count is static, act at close + 3.
+          discard <= lost;
+          again   <= retry && !lost;
+          restart <= !lost && (absent || (state == Lock && !locked));
+          if (phase == close + 6'd2 && state == Search && !retry && !absent && !lost && count < CountCentre)
+            code <= code & ~trial;
 
           // next window
           if (phase == close + 6'd3) begin
