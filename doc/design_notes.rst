@@ -408,7 +408,7 @@ phase that sits inside one sampler's aperture still leaves the other
 steady. The count keeps its window of one either way, because win's
 rise and fall reach the oscillator's gate with different delays. A
 lock window that fails sends the logic back to the check windows with
-injection off. The logic grew from 219 to 265 cells, and cal_done now
+injection off. The logic grew from 219 to 255 cells, and cal_done now
 rises about 180 ns after the clock locks (1175 ns after en at tt,
 915 MHz and 100 mV, extracted, signoff sim wakeup at commit 3e93434).
 
@@ -428,6 +428,24 @@ lock window then decides whether the code serves. The logic testbench
 sweeps the carrier's loss over the whole search, with a return 500 ns
 later, at 902 and 928 MHz on the three tables (390 wake-ups), and one
 30 ns gap in the first step.
+
+3.12 Setup of the read registers
+--------------------------------
+
+With the lock window the phase at which a window closes depends on the
+state, and the first routed logic missed setup at the slow view by
+0.009 ns on the path from the phase counter through the compare with
+close + 2 into the enable of the register discard (flow testbench, run
+on the working tree of commit 96f7a3c). discard, again and restart now
+load at every clock. Only the values loaded at the clock that ends
+close + 2, when the count is static, are used, at close + 3, so the
+sequence is unchanged and the compare left their paths. The flow then
+closed with 0.042 ns of setup slack at the slow view and 0.114 ns of
+hold slack at the fast view (flow testbench at commit 691d526). The
+same run first reported the new input osc as a port without an input
+delay, which the flow counts as a violation at each view. It is now
+timed for setup as an input of clk and not for hold, since it reaches
+only the first flop of a synchroniser.
 
 4. Oscillator and bank
 ======================

@@ -1,6 +1,6 @@
 # saulock
 
-saulock is a carrier-locked clock for a battery-assisted UHF tag in SKY130. An NMOS cross-coupled LC oscillator is injection-locked to the reader's 902 to 928 MHz carrier and drives a full-swing CMOS clock at the carrier frequency into 50 fF. The tank's centre frequency moves far more over process than the lock range, so every wake-up starts with a successive-approximation calibration of a 5-bit MIM capacitor bank. The logic counts oscillator cycles in windows of 128 carrier cycles with injection off, keeps or drops one bank bit per window, then turns injection on and the carrier slicer off. The supply is 1.62 to 1.98 V and the temperature range 0 to 70 C.
+saulock is a carrier-locked clock for a battery-assisted UHF tag in SKY130. An NMOS cross-coupled LC oscillator is injection-locked to the reader's 902 to 928 MHz carrier and drives a full-swing CMOS clock at the carrier frequency into 50 fF. The tank's centre frequency moves far more over process than the lock range, so every wake-up starts with a successive-approximation calibration of a 5-bit MIM capacitor bank. The logic counts oscillator cycles in windows of 128 carrier cycles with injection off, keeps or drops one bank bit per window, then turns injection on and counts one more window, in which it checks that the clock has locked before it raises cal_done and turns the carrier slicer off. The supply is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ```
             +-----------+   iref_osc, iref_inj
@@ -36,7 +36,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 | rf_in | input | Received carrier, 150 mV peak behind 300 ohm in the testbenches |
 | ind_p, ind_n | inout | Ends of the centre-tapped tank inductor, whose tap is at vdd |
 | clk_out | output | Full-swing clock at the carrier frequency, into 50 fF |
-| cal_done | output | High once calibration has ended and injection is on |
+| cal_done | output | High once a lock window has seen the clock locked to the carrier, until en falls |
 
 ## 2. Results
 
@@ -113,12 +113,13 @@ Each analog block is one hand-written SPICE subcircuit under `cells/`, and the l
 | saulock_por | saulock_por.spice | Power-on reset: supply detector (one pfet and one nfet gate drop), hold timer, latch that leaves only leakage once released |
 | saulock_osc | saulock_osc.spice | Cross-coupled pair with a designed 10% imbalance, 0.72 mA tail, injection pair with a 0.7 mA switched tail |
 | saulock_bank | saulock_bank.spice | Fixed MIM capacitance and five binary-weighted bits, each built from 2^k unit cells of two MIM plates and one nfet switch |
-| saulock_slicer | saulock_slicer.spice | AC-coupled resistive-feedback inverter, full-swing stages, power gating |
+| saulock_slicer | saulock_slicer.spice | Oscillator slicer: AC-coupled resistive-feedback inverter, full-swing stages, power gating |
+| saulock_rf_slicer | saulock_rf_slicer.spice | Carrier slicer: the same input stage, with a second stage tripped above its bias, so that nothing below 28 to 55 mV peak is squared and the tank's leak never clocks the logic |
 | saulock_prescaler | saulock_prescaler.spice, saulock_prescaler_input.spice | Two TSPC divide-by-two stages counting up, with enable, window gate and clear, behind an input delay that is its own subcircuit, so that the core's testbench set-up loads osc_clk with it alone |
 | saulock_core | saulock_core.spice | Oscillator, bank, oscillator slicer and the clock driver |
-| saulock_sar | rtl/saulock_sar.sv | Reset synchroniser, oscillator check at code 0, carrier test, five-step search, cycle counter |
+| saulock_sar | rtl/saulock_sar.sv | Reset synchroniser, oscillator check at code 0, carrier test, five-step search, windows left open by a lost carrier counted again, lock window on the count and the tank's phase, cycle counter |
 | saulock | saulock.spice | Whole circuit |
-| saulock_model | model/saulock_model.sv | Real-number model of the analog blocks around saulock_sar: code table, start-up delay, Adler's equation once injection is on, the two prescalers and a carrier slicer that follows the carrier or the tank's leak (`doc/model.rst`) |
+| saulock_model | model/saulock_model.sv | Real-number model of the analog blocks around saulock_sar: code table, start-up delay, Adler's equation once injection is on, the two prescalers and a carrier slicer that sees the carrier and the tank's leak beating against it (`doc/model.rst`) |
 
 The core (oscillator, bank, oscillator slicer and the kit's clkbuf_8) is drawn by Magic Tcl scripts under `layout/` from the kit's device generators: one script a subcell, `layout/saulock_core.tcl` for the assembly and `layout/draw.tcl` for the drawing helpers they share. The cross pair and the injection pair are interdigitated in common centroid with dummies, the bank is a 7 by 5 array of its unit cell with bit 4 on the rim, bit 0 at the centre and a ring of dummy units, and the tank runs symmetrically on metal4 from the bank's pins to the oscillator's. `signoff/saulock_core.toml` checks the core and each subcell with DRC, LVS and C-only extraction and judges the core's duty row on its extracted netlist. Every whole-circuit run and the calibration and lockrange commands of `signoff/saulock.toml` simulate the extracted core; the reference, the power-on reset, the carrier slicer and the prescalers stay schematics. The core below (273.5 by 202.9 um, 55,480 um2) and its bank (197.0 by 114.4 um) were plotted by `scripts/layout_plot.py`, the script of `make layout-plot`, from the GDS that `make layout` drew in the clean-clone CI run of commit 71d89c7.
 
@@ -159,7 +160,7 @@ The targets are listed in the following table.
 | `make model-params RUN_DIR=...` | Copies the model testbench's parameter files of a sign-off run into `model/params/` |
 | `make flow` | The flow testbench alone: the logic through the stock OpenROAD flow on sky130hd, with its violations, slack and power over one calibration (`flow/config.mk`, `flow/saulock_sar.sdc`) |
 | `make powerup` | The whole circuit with en tied high through a 10 ns supply ramp at tt and ff, beside the powerup rows at ss; results in `doc/power_up.rst` |
-| `make weakest` | The whole circuit at 915 MHz at each corner with the carrier stepped down from 70 mV until it fails to lock; results in `doc/datasheet.rst` |
+| `make weakest` | The whole circuit at 915 MHz at each corner at carrier peaks from 70 down to 12 mV, every level run; results in `doc/datasheet.rst` |
 | `make noise` | The slicers' noise and added jitter from .noise at tt, ss and ff; results in `doc/noise.rst` |
 | `make modulation` | The whole circuit at tt, ss and ff through a carrier lowered to 20% or off for 2 us at 915 MHz and off for 1 us from 902 to 928 MHz, nine runs side by side in `build/modulation/`; fails when a run fails or prints no figures; results in `doc/datasheet.rst` |
 | `make datasheet-plots RUN_DIR=... RUN="..." AMP_RUN="..."` | The datasheet's curves in `doc/` and their data in `doc/data/`, from a sign-off run and the runs of `make model-amplitudes` |
@@ -176,6 +177,7 @@ Sign-off plants the faults below in a copy of the project and requires each to f
 | `tests/faults/timer_clear_on_reset.patch` | The power-on reset's timer cleared by the reset itself, so the reset never ends | supply_fast_reset (supply testbench) |
 | `tests/faults/injection_mirror_on_oscillator.patch` | The reference's injection mirror drawn onto iref_osc | `make modelfault` (the model's channel sweep) |
 | `tests/faults/restart_keeps_code.patch` | A restarted search keeps its code | logic_bench (logic testbench) |
+| `tests/faults/lock_phase_never_compared.patch` | The lock window's phase samples compared only after win has fallen, so the window judges the count alone | logic_bench (logic testbench: a carrier near the slicer's threshold ends with cal_done on an unlocked tank) |
 | `tests/faults/bank_unit_on_wrong_bit.patch` | One unit of bit 2 drawn on bit 1 in the bank's layout | LVS of `signoff/saulock_core.toml` |
 
 Figures that are not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
