@@ -599,36 +599,37 @@ figures at every corner and the other orders of supply and en.
 9.1 No carrier
 --------------
 
-With no carrier the carrier slicer squares the tank's own signal, which
-reaches rf_in through the injection pair (15, 10 and 22 mV peak to peak
-at tt, ss and ff), and the logic runs on it. The logic tells that signal
-by its frequency: the check windows run at code 0 and the first step at
-code 16, and a first step that counts within 10 of four times the check
-count starts the search again with injection off and cal_done low. The
-search then repeats for as long as en stays high, at the currents of
-section 7, and neither cal_done nor injection rises (extracted,
-nocarrier testbench at tt, ss and ff, clean-clone CI run of commit
-aa25892). At ss the slicer does not square the leak and the logic stays
-in reset. There is no time-out, so the host must take en low when no
-reader answers.
+The carrier slicer squares nothing below its threshold of 28 to 55 mV
+peak over the corners (34 mV at tt), while the tank's own signal, which
+the injection pair couples onto rf_in, stays below 13.5 mV peak. With no
+carrier the logic's clock never starts, so the logic stays in reset with
+injection off and cal_done low, and the oscillator, reference and
+slicers draw the current of section 7 for as long as en is high
+(extracted, nocarrier testbench at tt, ss and ff, 1.6 us). There is no
+time-out, so the host must take en low when no reader answers.
 
 9.2 A carrier that arrives late or is lost
 ------------------------------------------
 
-A carrier that arrives during the search ends within one code of the
-code that it gets from en. The logic testbench sweeps the arrival over
-the whole search at 902 and 928 MHz with the tank of each corner (390
-arrivals, model), and one arrival at 928 MHz 380 ns after en locked
-1061 ns after the carrier's start on code 11, the code from en
-(extracted, make latecarrier at commit fa62a5a).
+A carrier that arrives during the search starts the logic's clock, and
+the search runs from there as it would from en. The logic testbench
+sweeps the arrival over the whole search at 902 and 928 MHz with the
+tank of each corner (390 arrivals, model), and each ends within one code
+of the code from en.
 
-A carrier lost before the carrier test of the first step leaves the
-search repeating on the leak with cal_done low, or the logic in reset
-where the leak is too weak to clock it (model, logic testbench). A
-carrier lost after the first step leaves the later steps counting the
-leak, which the logic cannot tell from a carrier, so cal_done rises on a
-code partly decided by the tank's own signal. This is a limitation of
-the design; no transistor run covers it.
+A carrier lost during the search stops the logic's clock where it is.
+The oscillator's count in a window left open saturates, and a count
+above that of any code (64 in a check window, 192 in a long one) makes
+the logic count the window again when the carrier returns. The logic
+testbench sweeps the loss over the whole search with a return 500 ns
+later (390 wake-ups, model), and cal_done never rises while the carrier
+is away and each ends within one code of the code from en. With the
+carrier stopped inside the third step and not back, cal_done and inj_en
+stay low to 1.6 us at tt, ss and ff (extracted, lostcarrier testbench).
+A gap of less than about 70 ns inside a window lifts its count too
+little to be seen and can move that step's bit. The lock window then
+decides, so cal_done rises only with the clock locked, possibly on a
+code off by more than one.
 
 9.3 Re-enable
 -------------
@@ -641,6 +642,124 @@ testbench of make crossings at commit 71d89c7). The logic testbench
 takes en low for 50 ns at 22 points spread over the search, 50 to
 1100 ns after en, at 902 and 928 MHz, and each wake-up calibrates
 within one code of the code from en (model).
+
+9.4 Reader modulation and channel changes
+-----------------------------------------
+
+Once cal_done is high the logic's clock is stopped, the carrier slicer
+is off and the code is held until en falls, so nothing in the circuit
+reacts to the carrier's amplitude. While the carrier is low the tank
+runs at its calibrated code, within the calibration error of its
+channel, and clk_out keeps running. When the carrier returns, injection
+pulls the tank in again, and the lock range at 150 mV spans the whole
+band from either edge (section 6), so a carrier that returns on another
+channel locks as well. No new calibration is started.
+
+``make modulation`` wakes the whole circuit on a 150 mV carrier and,
+1.4 us after en, lowers the carrier in one of three ways: to 20% of its
+amplitude for 2 us at 915 MHz, off for 2 us at 915 MHz, and off for
+1 us after a wake-up at 902 MHz, back at 928 MHz. Each run goes on
+500 ns past the carrier's return. The clock's longest and shortest
+periods and its shortest high or low pulse are read from cal_done to
+the end of the run and given against the period of the channel of the
+wake-up. Its frequency while the carrier is low is the mean from the
+carrier's drop to its return, against that channel. Relock is the time
+from the carrier's return to lock, by the criterion of the wake-up time,
+and slips are counted over the last 300 ns. The table gives the
+results (extracted, make modulation at commit 6e41b99).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier low
+     - Corner
+     - Longest / shortest period
+     - Shortest pulse
+     - clk_out while low, MHz (error)
+     - Relock, ns
+     - Slips
+     - cal_done held
+   * - 80% for 2 us, 915 MHz
+     - tt
+     - 1.0026 / 0.9946
+     - 0.493
+     - 914.99 (-0.001%)
+     - 1.6
+     - 0
+     - yes
+   * - 
+     - ss
+     - 1.0047 / 0.9928
+     - 0.486
+     - 914.98 (-0.002%)
+     - 4.1
+     - 0
+     - yes
+   * - 
+     - ff
+     - 1.0052 / 0.9844
+     - 0.488
+     - 914.97 (-0.004%)
+     - 7.0
+     - 0
+     - yes
+   * - 100% for 2 us, 915 MHz
+     - tt
+     - 1.0259 / 0.9999
+     - 0.493
+     - 914.56 (-0.048%)
+     - 10.4
+     - 0
+     - yes
+   * - 
+     - ss
+     - 1.0753 / 0.9999
+     - 0.489
+     - 914.68 (-0.035%)
+     - 13.9
+     - 0
+     - yes
+   * - 
+     - ff
+     - 1.0448 / 1.0000
+     - 0.497
+     - 910.63 (-0.478%)
+     - 14.6
+     - 0
+     - yes
+   * - Off for 1 us, 902 to 928 MHz
+     - tt
+     - 1.0609 / 0.9719
+     - 0.482
+     - 897.33 (-0.517%)
+     - 20.1
+     - 0
+     - yes
+   * - 
+     - ss
+     - 1.0612 / 0.9720
+     - 0.479
+     - 901.32 (-0.076%)
+     - 21.5
+     - 0
+     - yes
+   * - 
+     - ff
+     - 1.0025 / 0.9548
+     - 0.472
+     - 901.76 (-0.027%)
+     - 7.1
+     - 0
+     - yes
+
+The clock never stopped and never made a pulse shorter than 47% of a
+period. At 80% depth the 30 mV that remains keeps the tank locked, so
+the clock stays on the carrier's frequency. With the carrier off the
+tank runs within 0.52% of its channel, and a carrier that returns
+locks within 22 ns, on another channel too. The longest period, up to
+7.5% above the channel's, comes in the few cycles in which the tank is
+pulled in after the carrier's return. cal_done stayed high through
+every case, with no slip after the return.
 
 10. Logic implementation
 ========================
@@ -655,8 +774,10 @@ clocks only the period counter. The two are asynchronous groups, and
 each crossing is bounded on its own: the count to its read within 8 ns,
 and clr to the counter within one clk period. en and por_n clear the
 reset synchroniser through one AND gate and leave it through two
-registers, so neither is timed against clk. The results are given
-below (flow, flow testbench of the clean-clone CI run of commit 11d6081).
+registers, so neither is timed against clk. The tank's square wave
+(osc) reaches the lock window's phase sampler through two registers and
+is timed for setup only. The results are given below (flow, flow
+testbench at commit 691d526).
 
 .. list-table::
    :header-rows: 1
@@ -665,20 +786,20 @@ below (flow, flow testbench of the clean-clone CI run of commit 11d6081).
      - Slow view
      - Fast view
    * - Worst setup slack
-     - 0.218 ns
-     - 2.506 ns
+     - 0.042 ns
+     - 2.485 ns
    * - Worst hold slack
-     - 0.247 ns
-     - 0.135 ns
+     - 0.202 ns
+     - 0.114 ns
    * - Slew, capacitance and fanout violations
      - 0
      - 0
-   * - Power over one calibration
-     - 0.78 mW
-     - 1.15 mW
+   * - Power over one calibration, en to cal_done
+     - 0.98 mW
+     - 1.45 mW
 
-The routed logic holds 361 cells, 43 of them sequential, with
-2948 um\ :sup:`2` of cells on a die of 8114 um\ :sup:`2`. Detailed
+The routed logic holds 495 cells, 52 of them sequential, with
+3860 um\ :sup:`2` of cells on a die of 10214 um\ :sup:`2`. Detailed
 routing, the antenna check and the KLayout rule deck found no
 violation. The flow testbench prints these figures for the rows
 flow_violations, flow_setup and flow_hold (section 4).

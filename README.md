@@ -99,9 +99,9 @@ The wake-up at tt and 915 MHz is plotted below by `scripts/wakeup_plot.gp`, as `
 
 A power-on reset holds every analog block asleep through en_on = en AND por_n and clears the logic through its input por_n, so the circuit starts the same way whether the supply comes up with en high, before en or while en toggles. The supply testbench ramps the reference and the reset from 0 V with en tied high, and the powerup testbench does the same to the whole circuit, which calibrates and locks within the wake-up row from the moment the supply reaches 1.62 V. `doc/power_up.rst` gives the figures at every corner and the other orders.
 
-### 2.4 Without a carrier, and with a late one
+### 2.4 cal_done, and a missing, late or lost carrier
 
-With no carrier the carrier slicer squares the tank's own signal, which reaches rf_in through the injection pair, and the logic runs on it. The logic tells that signal by its frequency: the check windows run at code 0 and the first step at code 16, and a first step that counts within 10 of four times the check count starts the search again, with injection off and cal_done low. The nocarrier testbench runs the whole circuit for 1.3 us with the carrier source at 0 V, and cal_done and inj_en stayed low at tt, ss and ff in the CI run above. A carrier that starts during the search ends within one code of the code that it gets from en: the logic testbench around the real-number model sweeps its arrival over the whole search at 902 and 928 MHz with the tables of the three corners, and `make latecarrier` runs one late arrival on transistors. A carrier lost after the first step still lets cal_done rise on the leak. `doc/no_carrier.rst` gives the figures and the cases.
+cal_done means that the clock is locked to a carrier. The carrier path has its own slicer, whose threshold (28 to 55 mV peak over the corners) lies above the tank's own signal at rf_in (at most 13.5 mV peak), so with no carrier the logic's clock never starts and the logic stays in reset. A carrier lost during the search stops the logic's clock, and a window that it leaves open is counted again once the carrier returns. After the last bit the logic turns injection on and counts one more window, in which it also samples the tank's phase at every clock edge, and cal_done rises only when that window shows the clock locked. The nocarrier testbench (1.6 us, no carrier), the lostcarrier testbench (carrier stopped inside the third step) and a wake-up at ss on a 12 mV carrier hold cal_done and injection low at their corners, and cal_done rises within 1.3 us of en at every corner in the wake-up runs. The logic testbench around the real-number model sweeps a late carrier and a lost one over the whole search at 902 and 928 MHz with the tables of the three corners, and carriers near the slicer's threshold. `doc/no_carrier.rst` gives the figures and the cases, and the datasheet (sections 5.1, 9.2 and 9.4) how a locked clock rides through the reader's modulation and a change of channel.
 
 ## 3. Blocks
 
