@@ -813,8 +813,10 @@ not with a transient noise run, so it is an estimate. The noise from
 1 MHz to 10 GHz is read at the second stage and referred to the input
 through the gain at 915 MHz, and the added jitter is that noise divided
 by the input's slope at the crossing at 915 MHz. The table gives the estimate
-(schematic, make noise at the working tree of commit dc30222). The
-method and the densities are in the noise document.
+(schematic, make noise at the working tree of commit 1b801b4, whose
+oscillator slicer figures equal those of commit dc30222). The carrier
+slicer is taken at its threshold crossing. The method and the densities
+are in the noise document.
 
 .. list-table::
    :header-rows: 1
@@ -824,13 +826,13 @@ method and the densities are in the noise document.
      - ss
      - ff
    * - Carrier slicer, input-referred noise
-     - 318 uV rms
-     - 441 uV rms
-     - 323 uV rms
+     - 345 uV rms
+     - 501 uV rms
+     - 355 uV rms
    * - Carrier slicer, added jitter at 150 mV
-     - 368 fs rms
-     - 512 fs rms
-     - 375 fs rms
+     - 400 fs rms
+     - 580 fs rms
+     - 412 fs rms
    * - Oscillator slicer, input-referred noise
      - 295 uV rms
      - 426 uV rms

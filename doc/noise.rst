@@ -21,9 +21,12 @@ transient noise run.
 The testbench ``benches/noise.sp`` holds each slicer with its output at
 half the supply, as at a crossing. A DC source in series with the
 feedback resistor is searched for that point, because the self-bias
-alone leaves the three full-swing stages at a rail. The gate of the
-first stage then sits within 0.5 mV of its self-bias point at every
-corner. The carrier slicer is driven through 300 ohm, whose noise is
+alone leaves the three full-swing stages at a rail. In the oscillator
+slicer the gate of the first stage then sits within 0.5 mV of its
+self-bias point at every corner. The carrier slicer's second stage trips
+above its first stage's bias, so its crossing is found with the first
+stage's output about 0.17 V above that bias at tt, which is where a
+carrier at the slicer's threshold crosses. The carrier slicer is driven through 300 ohm, whose noise is
 included. The oscillator slicer is driven by an ideal source at the tank
 side and loaded with 20 fF for the clock driver.
 
@@ -50,7 +53,9 @@ and it fails when a run fails or a figure is missing.
 ==========
 
 The table gives the figures of ``make noise`` at the working tree of
-commit dc30222, with the noise referred to the input as in section 1.
+commit 1b801b4 (carrier slicer saulock_rf_slicer), with the noise
+referred to the input as in section 1. The oscillator slicer's figures
+are those of commit dc30222 to the digit shown.
 
 .. list-table::
    :header-rows: 1
@@ -60,29 +65,29 @@ commit dc30222, with the noise referred to the input as in section 1.
      - ss
      - ff
    * - Carrier slicer, gain to the second stage at 915 MHz (dB)
-     - 36.4
-     - 35.2
-     - 34.3
+     - 34.4
+     - 33.1
+     - 32.0
    * - Carrier slicer, noise from 1 MHz to 10 GHz (uV rms)
-     - 318
-     - 441
-     - 323
+     - 345
+     - 501
+     - 355
    * - Carrier slicer, density at 1 MHz (nV/rtHz)
-     - 7.0
-     - 10.0
-     - 7.4
+     - 11.6
+     - 15.0
+     - 13.6
    * - Carrier slicer, density at 100 MHz (nV/rtHz)
-     - 7.3
-     - 12.5
-     - 6.6
+     - 10.2
+     - 16.6
+     - 10.0
    * - Carrier slicer, part of the feedback resistor (uV rms)
-     - 109
-     - 148
-     - 114
+     - 135
+     - 182
+     - 146
    * - Carrier slicer, added jitter at 150 mV (fs rms)
-     - 368
-     - 512
-     - 375
+     - 400
+     - 580
+     - 412
    * - Oscillator slicer, gain to the second stage at 915 MHz (dB)
      - 36.9
      - 35.5
