@@ -13,19 +13,21 @@ set folder [corerun::setting SIGNOFF_DIR .]
 # Whole circuit to the end of calibration
 # ----------------------------------------------------------------------
 
-# The run stops where cal_done crosses half the supply. The last bit is
-# kept one logic clock before cal_done rises, so the code is final there.
-# A run in which cal_done never rises ends at 1.6 us and fails below.
+# The run stops where inj_en crosses half the supply. The last bit is
+# kept one logic clock before injection turns on, so the code is set
+# there. The lock window that follows can only start a new search, and
+# the wake-up runs judge it and cal_done. A run in which inj_en never
+# rises ends at 1.6 us and fails below.
 set half [expr {$vdd / 2}]
 set nets [wholerun::window_nets]
-set body [list ".tran 10p 1.6u" ".option method=gear" ".save v(cal_done) $nets" \
-    ".control" "stop when v(cal_done) > $half" "run" \
-    "meas tran cal_done_time when v(cal_done)=$half rise=1" \
+set body [list ".tran 10p 1.6u" ".option method=gear" ".save v(xdut.inj_en) $nets" \
+    ".control" "stop when v(xdut.inj_en) > $half" "run" \
+    "meas tran inj_en_time when v(xdut.inj_en)=$half rise=1" \
     "wrdata calibration.txt $nets" \
     "quit" ".endc" ".end"]
 set values [corerun::simulate whole [wholerun::deck "saulock calibration at $fin Hz" $fin $vin 0 $body]]
-set done [corerun::value $values cal_done_time "whole-circuit run"]
-puts [format "cal_done_ns = %.6g" [expr {1e9 * $done}]]
+set injection [corerun::value $values inj_en_time "whole-circuit run"]
+puts [format "inj_en_ns = %.6g" [expr {1e9 * $injection}]]
 set code [wholerun::report [file join $folder calibration.txt] $vdd]
 puts "final_code = $code"
 

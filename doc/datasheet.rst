@@ -465,40 +465,47 @@ channel at 100 and 200 mV, each with its own lock term.
 6.3 Weakest carrier
 -------------------
 
-The whole circuit was woken at 915 MHz with the carrier stepped down
-from 70 mV (70, 50, 35, 25, 18, 12, 8 and 5 mV) until it failed to
-calibrate and lock (``make weakest``). The table gives the weakest
-carrier that calibrated and locked with no slip and a period error
-within 0.1% (extracted, make weakest at the working tree of commit
-dc30222, whose circuits are those of this release).
+The whole circuit was woken at 915 MHz with carrier peaks of 70, 50,
+35, 25, 18 and 12 mV, every level run whatever the level above it did
+(``make weakest``). A level counts as locked when the hold window has
+no slip and a period error within 0.1%. The table gives the outcome at
+every level (extracted, make weakest at commit a638f20).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Weakest carrier that locked
-     - Code, lock error
-     - Next step down
+     - Carrier slicer's threshold
+     - Locked, code, cal_done after en
+     - Not locked
    * - tt
-     - 8 mV peak
-     - 13, 2.6e-5%
-     - 5 mV: cal_done never rose
+     - 34 mV
+     - 70 and 50 mV, code 13, 1176 ns
+     - 35 mV: windows counted again, no cal_done; 25, 18 and 12 mV: no
+       window
    * - ss
-     - 18 mV peak
-     - 7, 3.2e-5%
-     - 12 mV: calibrated on code 15 and slipped 18 cycles
+     - 29 mV
+     - 70, 50 and 35 mV, code 7, 1178 to 1181 ns
+     - 25 mV: check windows counted again, no cal_done; 18 and 12 mV: no
+       window
    * - ff
-     - 12 mV peak
-     - 22, 1.1e-4%
-     - 8 mV: cal_done never rose
+     - 55 mV
+     - 70 mV, code 23, 1176 ns
+     - 50 mV: check windows counted again, no cal_done; 35, 25, 18 and
+       12 mV: no window
 
-Every step from 70 mV down to the weakest level locked on the code of a
-150 mV carrier, give or take one. Below it the carrier slicer squares
-the tank's own signal at rf_in (5 to 11 mV peak, model testbench)
-rather than the carrier. The search then either repeats with cal_done
-low, as with no carrier, or, as at ss and 12 mV, ends on a wrong code
-with a clock that does not lock. A carrier below about 20 mV is
-therefore outside the defined operation at some corners.
+Every level that locked did so on the code of a 150 mV carrier, and at
+no level did cal_done rise without a clean lock. The carrier slicer's
+threshold sets the weakest carrier served, so a carrier below 34 mV at
+tt, 29 mV at ss and 55 mV at ff never clocks the logic, and the circuit
+waits with cal_done low as with no carrier (section 9.1). A carrier
+near the threshold meets the tank's leak beating against it, and the
+slicer misses edges. The logic's clock then runs so slow that its
+windows read as left open by a lost carrier and are counted again, as
+at 35 mV at tt, 25 mV at ss and 50 mV at ff, so the search runs on with
+cal_done low. Before the threshold the slicer also squared carriers of
+8 to 18 mV, and a 12 mV carrier at ss calibrated on a wrong code and
+slipped with cal_done high (design review, fourth review, finding 7).
 
 7. Current and energy
 =====================

@@ -447,6 +447,22 @@ delay, which the flow counts as a violation at each view. It is now
 timed for setup as an input of clk and not for hold, since it reaches
 only the first flop of a synchroniser.
 
+3.13 Weak carrier calibrated on a wrong code
+--------------------------------------------
+
+A 12 mV carrier at ss ended the search on code 15 instead of code 7
+and slipped 18 cycles in the hold window with cal_done high (make
+weakest at the working tree of commit dc30222). That run was not
+traced further. The carrier slicer of the time squared down to about
+8 mV at ss (the model testbench's threshold term), so a 12 mV carrier
+met it near its threshold with the tank's leak (5.2 mV peak) beside it,
+and nothing checked the lock before cal_done. The carrier slicer's threshold
+(28.9 mV at ss) now keeps such a carrier from clocking the logic at
+all, and the lock window of section 3.10 keeps cal_done low on any
+carrier that clocks the logic without locking it. The row
+weak_carrier_false_lock repeats that wake-up at ss, and make weakest
+now runs every level at every corner (datasheet section 6.3).
+
 4. Oscillator and bank
 ======================
 

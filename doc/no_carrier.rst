@@ -143,7 +143,43 @@ once at tt, with a 928 MHz carrier of 150 mV that starts 400 ns after
 time zero, 380 ns after en, inside the second step of a search that
 would have run from en. With the leak below the slicer's threshold the
 logic's clock starts with the carrier, so the search runs from the
-carrier's start as it would from en.
+carrier's start as it would from en. At commit a638f20 the first check
+window opened at 489.3 ns, 89 ns after the carrier's start, and the
+windows below followed (extracted, make latecarrier).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Code
+     - Slicer edges
+   * - 489.3 to 523.8 ns, check
+     - 0
+     - 36
+   * - 549.6 to 687.6 ns
+     - 16
+     - 125
+   * - 713.4 to 851.4 ns
+     - 8
+     - 131
+   * - 877.2 to 1015.2 ns
+     - 12
+     - 127
+   * - 1041.0 to 1179.0 ns
+     - 10
+     - 129
+   * - 1204.8 to 1342.8 ns
+     - 11
+     - 128
+   * - 1403.1 to 1541.1 ns, lock window
+     - 11
+     - 128
+
+The search ended on code 11, within one of code 12, which the same
+carrier gets from en at tt (wakeup testbench). The clock locked 985.5 ns
+after the carrier's start and cal_done rose 1154.0 ns after it, with a
+locked period error of 3.0e-5% and no slip in the hold window. The
+tank runs 0.19% above the carrier at that code with injection off.
 
 5. What is not covered
 ======================
