@@ -669,15 +669,24 @@ state leak away. Entered without a running phase, the circuit draws
 the figure, and it is two orders of magnitude inside the specification's
 2 uA.
 
-5.7 Calibration run stopped at cal_done
----------------------------------------
+5.7 Calibration run stopped early
+---------------------------------
 
 The calibration command ran the whole circuit for 1.25 us, though
-cal_done rises at about 1 us. Its run now stops where cal_done crosses
-half the supply, because the last bit is kept one logic clock earlier.
+cal_done rose at about 1 us. Its run was made to stop where cal_done
+crossed half the supply, because the last bit is kept one logic clock
+earlier.
 At tt, 902 MHz, the command took 8.9 minutes instead of 10.2 and gave the
 same code, window counts and errors (final code 14, +0.8292%), and at
 928 MHz code 11 and +0.6168%, as before.
+
+With the lock window cal_done rises some 180 ns after the last bit, so
+the run now stops where inj_en crosses half the supply, when the search
+has set its code. A lock window that failed would start a new search,
+which this run does not see. The wake-up runs judge the lock window and
+cal_done at every corner. At tt and 915 MHz with no mismatch the run
+stopped at 994.4 ns on code 13 with the same windows and an error of
++0.1524% (signoff sim calibration at commit 1fd21e5, no samples).
 
 5.8 Looser tolerance in every run
 ---------------------------------
@@ -728,10 +737,10 @@ stopped after its first code.
 ----------------------------
 
 The table gives the minutes of single-thread runs of each testbench in
-the clean-clone CI run of commit e943006 on 8 cores, in a fresh folder
+the clean-clone CI run of commit 1fd21e5 on 8 cores, in a fresh folder
 with a copy of the shared documents and an empty HOME and nothing else
 on the machine, as printed by ``scripts/bench_minutes.tcl``, beside
-those of the clean-clone CI run of commit 11d6081. A run's wall time is
+those of the clean-clone CI run of commit e943006. A run's wall time is
 its CPU time, since each runs on one thread. Earlier runs are in the
 history of this file.
 
@@ -742,57 +751,62 @@ history of this file.
      - Runs
      - CPU minutes
      - Longest run
-     - CPU minutes, 11d6081
+     - CPU minutes, e943006
    * - calibration
      - 8
+     - 47.9
+     - 6.3
      - 41.2
-     - 5.3
-     - 55.9
    * - core
      - 3
+     - 5.0
+     - 1.8
      - 3.9
-     - 1.4
-     - 6.2
    * - flow
      - 1
+     - 3.2
+     - 3.2
      - 2.3
-     - 2.3
-     - 2.7
    * - lockrange
      - 3
+     - 41.5
+     - 14.3
      - 38.0
-     - 13.0
-     - 65.8
    * - logic
      - 1
+     - 1.1
+     - 1.1
      - 0.3
-     - 0.3
-     - 0.5
+   * - lostcarrier
+     - 3
+     - 26.4
+     - 9.1
+     - -
    * - model
      - 3
+     - 49.4
+     - 17.1
      - 44.4
-     - 15.3
-     - 61.8
    * - nocarrier
      - 3
+     - 25.0
+     - 8.8
      - 17.5
-     - 6.2
-     - 20.1
    * - powerup
      - 1
+     - 10.0
+     - 10.0
      - 7.6
-     - 7.6
-     - 9.4
    * - prescaler
      - 3
-     - 4.3
-     - 1.5
      - 5.2
+     - 1.8
+     - 4.3
    * - sleep
      - 3
+     - 29.5
+     - 12.1
      - 23.3
-     - 9.6
-     - 28.4
    * - stability
      - 3
      - 0.0
@@ -805,40 +819,39 @@ history of this file.
      - 0.1
    * - supply
      - 3
-     - 1.0
-     - 0.4
      - 1.2
+     - 0.4
+     - 1.0
    * - wakeup
-     - 8
+     - 9
+     - 84.8
+     - 10.0
      - 66.9
-     - 8.9
-     - 94.9
    * - total
-     -
+     - 
+     - 330.5
+     - 
      - 250.9
-     -
-     - 352.1
 
-The whole CI run took 39 minutes, the spec check of
-signoff/saulock.toml 32.8 minutes and its fault stage 290 s, within the
-55 minutes, 345 testbench minutes and 25 minutes a run that were set
-for the power-up work. Part of the drop is the machine's. The
-testbenches that the cuts of section 5.21 do not touch (nocarrier,
-sleep, powerup, prescaler, flow, supply, logic, startup) took 56.4
-minutes against 67.6, 17% less on the same decks. Scaled by that, the
-cuts (the prescaler's input stages alone in core runs, free-running
-frequencies over 200 ns, no core run after a wake-up at 915 MHz) saved
-about 43 minutes of runs at this run's speed and about 51 at that of
-the run of 11d6081, which would then have taken about 300 minutes. The two clean-clone CI runs before, of commits
-11d6081 and a6a32da, took 57 and 56 minutes with 352.1 and 360.5
-minutes of runs and longest runs of 23.1 and 23.4 minutes (lockrange).
-Their whole-circuit runs took 11 to 14% longer each than in the run of
-aba2cc4 on decks whose cost, side by side, differed by nothing
-measurable, so the machine's speed moves these figures by 10 to 20%
-between runs. Sign-off starts the project's rows after every locked
-row, so the powerup and nocarrier runs still start last. On a machine
-with 2 cores the 250.9 minutes of runs alone would take about 2.1
-hours, above the 120 minutes of CI there.
+The whole CI run took 53 minutes, the spec check of
+signoff/saulock.toml 43.1 minutes and its fault stage 346 s, within the
+60 minutes, 360 testbench minutes and 25 minutes a run that were set
+for the work on cal_done. The additions are the lostcarrier testbench
+(three runs to 1.62 us), a wake-up at ss on a 12 mV carrier, the
+nocarrier runs lengthened from 1.3 to 1.6 us, the lock window in every
+wake-up, and the larger logic in the sleep testbench. The calibration
+testbench now stops where injection turns on instead of at cal_done,
+which keeps the lock window out of its eight runs (section 5.7). The
+machine ran slower than in the run of e943006: the testbenches that
+this change does not touch (lockrange, core, prescaler, powerup,
+supply) took 62.9 minutes against 54.8, 15% more. The clean-clone CI
+run of commit 181290d before the calibration cut, which overlapped the
+last whole-circuit runs of make weakest for its first 20 minutes,
+took 63 minutes and 398.0 testbench minutes, so these figures depend
+on a quiet machine. Sign-off starts the project's rows after every
+locked row, so the lostcarrier, weak-carrier, powerup and nocarrier
+runs start last. On a machine with 2 cores the 330.5 minutes of runs
+alone would take about 2.8 hours, above the 120 minutes of CI there.
 
 5.11 Search for the edge of the lock range
 ------------------------------------------

@@ -335,7 +335,7 @@ repair of rows 2 and 3 was built.
        and checks that cal_done and inj_en stay low to 1.6 us, at tt, ss
        and ff (rows lostcarrier_cal_done and lostcarrier_injection);
        the nocarrier testbench runs to 1.6 us. Met in the clean-clone CI
-       run of this change.
+       run of commit 1fd21e5.
    * - 3
      - With the leak kept out, a carrier lost inside a window stops the
        logic's clock with win high, and at ss a returning 902 MHz carrier
@@ -377,7 +377,13 @@ repair of rows 2 and 3 was built.
        longer than 15.3 minutes, within the 55, 345 and 25 set for this
        step, though the machine ran some 17% faster in that run
        (design notes 5.10). Closed for this step; each later addition
-       of runs still names its cuts.
+       of runs still names its cuts. The work on cal_done added the
+       lostcarrier runs, a wake-up on a 12 mV carrier, longer nocarrier
+       runs and a lock window in every wake-up, and the calibration
+       runs now stop where injection turns on. Its clean-clone CI run
+       (commit 1fd21e5) took 53 minutes and 330.5 testbench minutes
+       with no run longer than 17.1 minutes, within the 60, 360 and 25
+       set for it.
    * - 7
      - A 12 mV carrier at ss calibrated on code 15 and slipped 18 cycles
        in the hold window with cal_done high (make weakest at the

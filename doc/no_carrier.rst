@@ -55,9 +55,8 @@ inside the window of the search's third step, and runs to 1.62 us. In
 both, cal_done and inj_en must stay below half the supply for the whole
 run. The wakeup testbench at ss with a 12 mV carrier reports 1 when
 cal_done is high at the end while the hold window has a slip or an
-error above 0.1%. The figures below are from signoff sim of each
-testbench on the working tree of commit 96f7a3c, whose circuits and
-logic behave as those of this release.
+error above 0.1%. The figures below are from the clean-clone CI run
+of commit 1fd21e5 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +86,9 @@ In the lostcarrier runs the first two steps ran as in a wake-up with the
 carrier present, and the third step's window opened and stayed open to
 the end, with no further window, injection off and cal_done low. The
 12 mV carrier at ss gave the logic no clock at all, so no window opened
-and the tank ran at code 0 (clean-clone CI runs of this change repeat
-every row, see the results table).
+and the tank ran at code 0. The leak at rf_in with no carrier was 14.2,
+10.2 and 21.0 mV peak to peak at tt, ss and ff, and the supply current
+with en high 1.33, 1.03 and 1.76 mA.
 
 3. The logic testbench
 ======================
@@ -129,7 +129,7 @@ only. The cases and their expected outcomes:
      - cal_done rises with the tank slipping, a stated limitation
 
 Every case passes on the RTL and on the synthesised netlist
-(``make test`` at commit 691d526). A gap shorter than about 70 ns inside
+(``make test`` in the clean-clone CI run of commit 1fd21e5). A gap shorter than about 70 ns inside
 a long window lifts its count by less than the 192 that marks a lost
 carrier, so it can move that step's bit. The lock window then decides,
 and the wake-up ends either locked on a code that may be off by more
