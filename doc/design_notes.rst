@@ -1219,6 +1219,16 @@ testbench 914 s against 1034 s and the core testbench 82 s, with every
 figure of the core testbench and of the model testbench's whole-circuit
 run unchanged (signoff sim, up to six runs side by side).
 
+5.22 Records configuration without the carrier slicer's cell
+------------------------------------------------------------
+
+The first make modulation failed in all nine runs with an unknown
+subcircuit, saulock_rf_slicer: the modulation testbench's cell list in
+tests/records/saulock_records.toml was written before the carrier
+slicer got its own cell, and sign-off gives a command only the cells
+that it lists (section 5.21). The list now names the cell, and the nine
+runs were made again (make modulation at commit 6e41b99).
+
 6. Layout
 =========
 
