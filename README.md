@@ -34,7 +34,7 @@ The top-level subcircuit `saulock` in `cells/saulock.spice` has the pins below.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | Enable, active high. Low is sleep, and every rising edge starts a new calibration. With en already high, the end of the power-on reset starts one. |
 | rf_in | input | Received carrier, 150 mV peak behind 300 ohm in the testbenches |
-| ind_p, ind_n | inout | Ends of the centre-tapped tank inductor, whose tap is at vdd |
+| ind_p, ind_n | inout | Ends of the centre-tapped tank inductor, whose tap is at vdd; every figure assumes no other capacitance at these pins |
 | clk_out | output | Full-swing clock at the carrier frequency, into 50 fF |
 | cal_done | output | High once a lock window has seen the clock locked to the carrier, until en falls |
 
