@@ -136,9 +136,10 @@ sleep current is specified at 70 C.
 
 Every figure holds with the tank inductor alone across ind_p and ind_n.
 Capacitance that pads, bond wires or the board add at those pins lowers
-every code's frequency. At ss the top code (code 0, 978.0 MHz) is only
-5.4% above 928 MHz (section 5.2), so once that margin is used up the
-calibration fails, first at the top of the band at ss.
+every code's frequency. At ss the top code (code 0, 978.0 MHz in the
+code table of section 5.2, model testbench of the clean-clone CI run of
+commit aa25892) is only 5.4% above 928 MHz, so once that margin is used
+up the calibration fails, first at the top of the band at ss.
 
 4. Electrical characteristics
 =============================
