@@ -18,8 +18,10 @@ lassign [wholerun::wakeup $fin $vin $start] code
 # Free-running error at the calibrated code and the middle code
 # ----------------------------------------------------------------------
 
-# Only the band-edge rows read these, so a run at 915 MHz skips its core
-# run. The mismatch row has runs of its own in calibration.tcl.
-if {$fin != 915e6} {
-    wholerun::free_running $code $fin $vin 1
-}
+# The calibration rows judge the band edges only, but every wake-up
+# prints its calibration error (one core run), because make wakeup runs
+# this command at 915 MHz alone and signoff sim judges the band-edge row
+# there too (design notes 5.23). The spread at the middle code is printed
+# at the band edges only; the mismatch row has runs of its own in
+# calibration.tcl.
+wholerun::free_running $code $fin $vin [expr {$fin != 915e6}]

@@ -1194,8 +1194,8 @@ it. That is 40 times below the calibration-error limit, and every lock
 range figure and both edges at every corner came out as in the
 clean-clone CI run of commit 11d6081 (signoff sim of the lockrange
 testbench at tt, ss and ff). A wake-up at 915 MHz no
-longer runs the core for its calibration error, which no row reads
-there.
+longer ran the core for its calibration error, on the belief that no
+row reads it there; that broke make wakeup (section 5.23).
 
 The input stages first stood as a second subcircuit in the
 prescaler's own file. The core testbench, a plain deck, then failed with
@@ -1228,6 +1228,23 @@ tests/records/saulock_records.toml was written before the carrier
 slicer got its own cell, and sign-off gives a command only the cells
 that it lists (section 5.21). The list now names the cell, and the nine
 runs were made again (make modulation at commit 6e41b99).
+
+5.23 make wakeup without its calibration error
+----------------------------------------------
+
+make wakeup in a fresh clone of commit f8ca328 with an empty HOME ran
+the whole wake-up at tt and 915 MHz (lock, cal_done at 1175.35 ns, code
+13) and then stopped with an error before drawing the plot. signoff sim
+judges every row of the wakeup testbench at the one carrier that it is
+given, so the band-edge calibration row cal_band was judged at 915 MHz,
+found no cal_error_pct and made signoff sim exit non-zero. The command
+had stopped printing that figure at 915 MHz in commit e943006, to save
+the core run (section 5.21); by reading of the command, make wakeup
+has failed at every commit since, though it was run at f8ca328 alone.
+CI does not run make wakeup, and signoff run judges that row at the
+band edges only. The command again runs the core at the calibrated
+code after every wake-up, as section 5.14 describes, which adds one
+core run to the wake-up at 915 MHz in CI.
 
 6. Layout
 =========
