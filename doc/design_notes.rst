@@ -1244,7 +1244,18 @@ has failed at every commit since, though it was run at f8ca328 alone.
 CI does not run make wakeup, and signoff run judges that row at the
 band edges only. The command again runs the core at the calibrated
 code after every wake-up, as section 5.14 describes, which adds one
-core run to the wake-up at 915 MHz in CI.
+core run to the wake-up at 915 MHz in CI. make wakeup then ended with
+the plot in 12.8 minutes (fresh clone of commit 0b42424, empty HOME,
+cal_error_pct +0.1524% at code 13). In the clean-clone CI runs of
+f8ca328 and 0b42424, made one after the other on this machine with
+nothing else running, the wakeup testbench took 101.9 and 116.6
+minutes in nine runs, but every other testbench that runs a simulation
+took longer in the second run too (calibration 56.2 and 63.3, model
+58.4 and 65.8), so the core run's own cost cannot be read from them.
+Both CI runs ended in SIGNOFF PASS for both configurations, in 61 and
+66 minutes with 394.9 and 436.5 testbench minutes, against 53 minutes
+and 330.5 for commit 1fd21e5 (section 5.10), which this change does
+not explain.
 
 6. Layout
 =========
